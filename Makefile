@@ -1,0 +1,66 @@
+# AwareRailSlicer build. `make` netlists the leaf cells and compiles the calibration logic;
+# `make test` is what .ci/run calls.
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ars_bias ars_clkgen ars_booster ars_shift ars_caltg ars_preamp ars_trimdac ars_latch
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem netlists each schematic as a subcircuit; a netlist cut short (no .ends) fails the build.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/cells -N $*.spice $<
+	@grep -q '^\.ends' $@ || { echo "netlist of $* cut short"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# ars_cal compiled for d_cosim (Icarus, vvp image loaded by ngspice's ivlng)
+RTL := rtl/ars_cal.sv
+all: build/rtl/ars_cal.vvp
+build/rtl/ars_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# bench logic for the decide and offset benches: ars_cal with a PRBS7 data bit
+all: build/rtl/ars_decide_logic.vvp
+build/rtl/ars_decide_logic.vvp: benches/ars_decide_logic.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ars_decide_logic benches/ars_decide_logic.sv $(RTL)
+
+# bench logic for the offset_trim command: ars_cal with the bench's input search
+all: build/rtl/ars_offset_logic.vvp
+build/rtl/ars_offset_logic.vvp: benches/ars_offset_logic.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ars_offset_logic benches/ars_offset_logic.sv $(RTL)
+
+.PHONY: decide test unit signoff clean
+# the main job: the decide bench at typical, printing its decisions
+decide: all
+	signoff sim signoff/ars.toml decide --corner tt
+
+# the project's own measurement scripts against their cases
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# what .ci/run calls: build, unit tests, the whole sign-off of every configuration, the pending list
+test: all unit
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+# the generated schematics (ars_booster, ars_clkgen) typed out again from their device tables,
+# into build/gen, where signoff's [[rebuilt]] check compares them with the committed ones
+all: build/gen/ars_booster.sch build/gen/ars_clkgen.sch
+build/gen/ars_%.sch: cells/gen/tab_%.py cells/gen/mksch.py
+	@mkdir -p build/gen
+	ARS_GEN_OUT=build/gen $(PYTHON) cells/gen/tab_$*.py

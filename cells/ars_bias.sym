@@ -1,0 +1,20 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=IBIAS dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=PB dir=out}
+B 5 -82.5 77.5 -77.5 82.5 {name=VR dir=out}
+T {@symname} -40 -40 0 0 0.25 0.25 {}
+T {@name} -40 120 0 0 0.25 0.25 {}

@@ -1,0 +1,180 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ars_latch: pMOS-input StrongARM (the preamp outputs sit at 0.15..0.25 V), output inverters,
+NAND SR latch that holds OUT through reset, VALID = a side has regenerated.
+LCLK high: reset (all internal nodes to VSS, VALID low); LCLK low: evaluate.
+OUT high when VOP > VON.} -400 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=LCLK}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=VOP}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=VON}
+C {opin.sym} -400 -280 0 0 {name=p6 lab=OUT}
+C {opin.sym} -400 -260 0 0 {name=p7 lab=OUTB}
+C {opin.sym} -400 -240 0 0 {name=p8 lab=VALID}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MT l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=LCLK}
+C {lab_pin.sym} 220 -270 0 0 {name=l3 lab=NT}
+C {lab_pin.sym} 220 -300 0 0 {name=l4 lab=VDD}
+T {tail: short L, 16u: a strong start charges XA, XB and the outputs fast, and the pair keeps Vsd} 260 -310 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MI1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=NT}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=VOP}
+C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=XA}
+C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MI2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=NT}
+C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=VON}
+C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=XB}
+C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=VDD}
+T {input pair: 8u x 0.3u = 2.4 um2 each, latch offset sigma about 1.4 mV (Avt 2.2 mV um, review R4);
+L 0.3u lowers |Vth| for ss cold (review R8); 8u carries the regeneration current} 460 -120 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l13 lab=XA}
+C {lab_pin.sym} -20 100 0 0 {name=l14 lab=OB}
+C {lab_pin.sym} 20 130 0 0 {name=l15 lab=OA}
+C {lab_pin.sym} 20 100 0 0 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MP2 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l17 lab=XB}
+C {lab_pin.sym} 380 100 0 0 {name=l18 lab=OA}
+C {lab_pin.sym} 420 130 0 0 {name=l19 lab=OB}
+C {lab_pin.sym} 420 100 0 0 {name=l20 lab=VDD}
+T {cross-coupled pMOS: 4u x 0.15u; blk_latch at ss -40 C measured it faster than L 0.3u (less gate load on the outputs)} 460 90 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l21 lab=OA}
+C {lab_pin.sym} -20 300 0 0 {name=l22 lab=OB}
+C {lab_pin.sym} 20 330 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l25 lab=OB}
+C {lab_pin.sym} 380 300 0 0 {name=l26 lab=OA}
+C {lab_pin.sym} 420 330 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 420 300 0 0 {name=l28 lab=VSS}
+T {cross-coupled nMOS: L 0.3u for a lower Vth at ss cold (review R8), 2u x 0.3u = 0.6 um2} 460 290 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l29 lab=OA}
+C {lab_pin.sym} -20 500 0 0 {name=l30 lab=LCLK}
+C {lab_pin.sym} 20 530 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 500 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l33 lab=OB}
+C {lab_pin.sym} 180 500 0 0 {name=l34 lab=LCLK}
+C {lab_pin.sym} 220 530 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 220 500 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l37 lab=XA}
+C {lab_pin.sym} 380 500 0 0 {name=l38 lab=LCLK}
+C {lab_pin.sym} 420 530 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 500 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l41 lab=XB}
+C {lab_pin.sym} 580 500 0 0 {name=l42 lab=LCLK}
+C {lab_pin.sym} 620 530 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 500 0 0 {name=l44 lab=VSS}
+T {reset switches: minimum size, they only clear small nodes within the 2.5 ns reset; small so they load the outputs little} 660 490 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MIAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 980 -100 0 0 {name=l46 lab=OA}
+C {lab_pin.sym} 1020 -70 0 0 {name=l47 lab=SA}
+C {lab_pin.sym} 1020 -100 0 0 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l49 lab=SA}
+C {lab_pin.sym} 980 100 0 0 {name=l50 lab=OA}
+C {lab_pin.sym} 1020 130 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MIBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 1180 -100 0 0 {name=l54 lab=OB}
+C {lab_pin.sym} 1220 -70 0 0 {name=l55 lab=SB}
+C {lab_pin.sym} 1220 -100 0 0 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l57 lab=SB}
+C {lab_pin.sym} 1180 100 0 0 {name=l58 lab=OB}
+C {lab_pin.sym} 1220 130 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1220 100 0 0 {name=l60 lab=VSS}
+T {output inverters, equal on both sides so OA and OB carry the same load; SA, SB are high in reset} 1000 -200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l62 lab=SB}
+C {lab_pin.sym} 1620 -270 0 0 {name=l63 lab=OUT}
+C {lab_pin.sym} 1620 -300 0 0 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 0 {name=l65 lab=VDD}
+C {lab_pin.sym} 1780 -300 0 0 {name=l66 lab=OUTB}
+C {lab_pin.sym} 1820 -270 0 0 {name=l67 lab=OUT}
+C {lab_pin.sym} 1820 -300 0 0 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MQN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 0 {name=l69 lab=OUT}
+C {lab_pin.sym} 1580 -100 0 0 {name=l70 lab=SB}
+C {lab_pin.sym} 1620 -70 0 0 {name=l71 lab=NQ}
+C {lab_pin.sym} 1620 -100 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MQN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l73 lab=NQ}
+C {lab_pin.sym} 1580 100 0 0 {name=l74 lab=OUTB}
+C {lab_pin.sym} 1620 130 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1620 100 0 0 {name=l76 lab=VSS}
+T {NAND SR: OUT = NAND(SB, OUTB); holds through reset (SA = SB = 1); 1u devices drive the output buffers} 1600 -400 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MQBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1980 -300 0 0 {name=l78 lab=SA}
+C {lab_pin.sym} 2020 -270 0 0 {name=l79 lab=OUTB}
+C {lab_pin.sym} 2020 -300 0 0 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MQBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -330 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 2180 -300 0 0 {name=l82 lab=OUT}
+C {lab_pin.sym} 2220 -270 0 0 {name=l83 lab=OUTB}
+C {lab_pin.sym} 2220 -300 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MQBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -130 0 0 {name=l85 lab=OUTB}
+C {lab_pin.sym} 1980 -100 0 0 {name=l86 lab=SA}
+C {lab_pin.sym} 2020 -70 0 0 {name=l87 lab=NQB}
+C {lab_pin.sym} 2020 -100 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MQBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l89 lab=NQB}
+C {lab_pin.sym} 1980 100 0 0 {name=l90 lab=OUT}
+C {lab_pin.sym} 2020 130 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 2020 100 0 0 {name=l92 lab=VSS}
+T {NAND SR, other half: OUTB = NAND(SA, OUT)} 2000 -400 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MVP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 2380 -300 0 0 {name=l94 lab=SA}
+C {lab_pin.sym} 2420 -270 0 0 {name=l95 lab=VALID}
+C {lab_pin.sym} 2420 -300 0 0 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=MVP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -330 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 2580 -300 0 0 {name=l98 lab=SB}
+C {lab_pin.sym} 2620 -270 0 0 {name=l99 lab=VALID}
+C {lab_pin.sym} 2620 -300 0 0 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MVN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l101 lab=VALID}
+C {lab_pin.sym} 2380 -100 0 0 {name=l102 lab=SA}
+C {lab_pin.sym} 2420 -70 0 0 {name=l103 lab=NV}
+C {lab_pin.sym} 2420 -100 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MVN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 0 {name=l105 lab=NV}
+C {lab_pin.sym} 2380 100 0 0 {name=l106 lab=SB}
+C {lab_pin.sym} 2420 130 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 2420 100 0 0 {name=l108 lab=VSS}
+T {VALID = NAND(SA, SB): high once either side has regenerated; drives clkgen (PRE) and a buffer} 2400 -400 0 0 0.2 0.2 {}
+
+C {capa.sym} 800 300 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 270 0 0 {name=l109 lab=OA}
+C {lab_pin.sym} 800 330 0 0 {name=l110 lab=VSS}
+C {capa.sym} 1000 300 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 270 0 0 {name=l111 lab=OB}
+C {lab_pin.sym} 1000 330 0 0 {name=l112 lab=VSS}
+T {wire-load estimates on the regeneration nodes} 800 360 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+* ars_top: the AwareRailSlicer macro (hand-written). Digital pins enter and leave through
+* sg13g2_stdcell buffers; bias, clock generator, trim DAC and calibration switch around the core.
+* Ports as in the architecture's cell table. CAL high shorts INP to INN; T5..T0 is the trim code
+* from ars_cal (Tk = 1 steers bit k's current to VOP).
+.subckt ars_top VDD VSS VSHIFT IBIAS INP INN CLK CAL T0 T1 T2 T3 T4 T5 OUT OUTB VALID
+* clock enters through a stdcell buffer (50 ps edges into clkgen)
+xbclk CLKI CLK VDD VSS sg13g2_buf_4
+xbcal CALI CAL VDD VSS sg13g2_buf_1
+xical CALB CALI VDD VSS sg13g2_inv_1
+xbt0  TI0 T0 VDD VSS sg13g2_buf_1
+xbt1  TI1 T1 VDD VSS sg13g2_buf_1
+xbt2  TI2 T2 VDD VSS sg13g2_buf_1
+xbt3  TI3 T3 VDD VSS sg13g2_buf_1
+xbt4  TI4 T4 VDD VSS sg13g2_buf_1
+xbt5  TI5 T5 VDD VSS sg13g2_buf_1
+xbias VDD VSS IBIAS PB VR ars_bias
+xclk  VDD VSS CLKI VALIDI TRKB_BST TRK LCLK PRE PREB ars_clkgen
+xcal  VDD VSS INP INN CALI CALB ars_caltg
+xdac  VDD VSS PB TI0 TI1 TI2 TI3 TI4 TI5 VOP VON ars_trimdac
+xcore VDD VSS VSHIFT VR INP INN PB TRK TRKB_BST LCLK PRE PREB VOP VON OUTI OUTBI VALIDI ars_core
+* outputs leave through stdcell buffers, so the latch never sees the pin load
+xbo   OUT OUTI VDD VSS sg13g2_buf_2
+xbob  OUTB OUTBI VDD VSS sg13g2_buf_2
+xbv   VALID VALIDI VDD VSS sg13g2_buf_2
+* wire-load estimates (schematic only)
+cw_pb  PB VSS 10f
+cw_vr  VR VSS 10f
+cw_lck LCLK VSS 10f
+cw_trk TRK VSS 10f
+.ends ars_top

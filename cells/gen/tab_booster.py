@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ars_booster device table (hand-written, a row a device with the reason for its size).
+# cells/ars_booster.sch and .sym are typed out from it: run from the project root as
+#   python3 cells/gen/tab_booster.py
+import sys; sys.path.insert(0, 'cells/gen')
+from mksch import sch, sym
+title = ('ars_booster: two cap_cmim charged to VSHIFT while TRK is low, stacked between VDD and '
+         'TRKB_BST while TRK is high, so VDD - TRKB_BST = 2 VSHIFT Cs/(Cs+Cload), about 1.35 V at any VDD '
+         '(review R1). Phases: B idle (S1 S3 S4 S6), A track (S5 S7, S8 off), AB/AN lift T1 (S2). '
+         'A rises only after BB is high (S1 S4 off); S7 opens and S8 closes on the same A edge.')
+ports = [('VDD', 'io'), ('VSS', 'io'), ('VSHIFT', 'io'), ('TRK', 'in'), ('TRKB_BST', 'out')]
+n, p = 'nmos', 'pmos'
+devs = [
+ ('MA1P', p, ['AN', 'TRK', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'NAND AN=TRK.BB; release edge enters here: wide so A falls within ~60 ps of TRK'),
+ ('MA2P', p, ['AN', 'BB', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'NAND leg on BB: only holds AN high in idle'),
+ ('MA1N', n, ['AN', 'BB', 'NA1', 'VSS'], ('3u', '0.13u', 1), 'NAND series nMOS; BB on top keeps NA1 off the TRK edge (stress)'),
+ ('MA2N', n, ['NA1', 'TRK', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'NAND series nMOS on TRK, at the rail'),
+ ('MAIP', p, ['A', 'AN', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'A driver up: about 110 fF of S5 S7 S8 gates'),
+ ('MAIN', n, ['A', 'AN', 'VSS', 'VSS'], ('8u', '0.13u', 2), 'A driver down: sets the release (S7 off, S8 on)'),
+ ('MIAP', p, ['AB', 'A', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'AB = !A: S2 lets go of T1 only after S7 is open'),
+ ('MIAN', n, ['AB', 'A', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'AB pull-down, drives S2 (4u)'),
+ ('MB1P', p, ['NB1', 'TRK', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'NOR B=!(TRK+A) series pMOS'),
+ ('MB2P', p, ['B', 'A', 'NB1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS; B rises after A falls'),
+ ('MB1N', n, ['B', 'TRK', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'NOR on TRK: ends the idle phase first'),
+ ('MB2N', n, ['B', 'A', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'NOR leg on A: holds B low in track'),
+ ('MIBP', p, ['BB', 'B', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'BB = !B up: turns S1 (16u) off before A rises'),
+ ('MIBN', n, ['BB', 'B', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'BB pull-down: S1 on in idle'),
+ ('MISP', p, ['BBS', 'B', 'VSHIFT', 'VSHIFT'], ('4u', '0.13u', 1), 'BBS = !B on the VSHIFT rail: S4 nodes never pass VSHIFT, less gate energy'),
+ ('MISN', n, ['BBS', 'B', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'BBS pull-down'),
+ ('C1', 'cmim', ['T1', 'M1'], ('32u', '32u'), 'upper booster cap 1.54 pF: 2 Cs/(Cs+Cload) sets the swing ratio ~0.91 with ~60 fF load'),
+ ('C2', 'cmim', ['T2', 'B2'], ('32u', '32u'), 'lower booster cap, equal to C1 so the middle node carries no net charge'),
+ ('CP1', 'capa', ['M1', 'VSS'], '15f', 'bottom-plate estimate, about 1 % of C1'),
+ ('CP2', 'capa', ['B2', 'VSS'], '15f', 'bottom-plate estimate, about 1 % of C2'),
+ ('S1', p, ['T1', 'BB', 'VSHIFT', 'T1'], ('16u', '0.13u', 4), 'T1 to VSHIFT in idle: Vsg only 0.75 V, wide to restore C1 within 2.5 ns at ss; n-well on T1 (no back bias)'),
+ ('S2', p, ['T1', 'AB', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'T1 to VDD in track, late half: holds T1 through the release edge'),
+ ('S2A', p, ['T1', 'AN', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'T1 to VDD in track, early half: starts the push one stage sooner'),
+ ('S3', n, ['M1', 'B', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'C1 bottom to VSS in idle, Vgs = VDD'),
+ ('S4', p, ['T2', 'BBS', 'VSHIFT', 'VSHIFT'], ('12u', '0.13u', 3), 'T2 to VSHIFT in idle; T2 stays below VSHIFT, so n-well on VSHIFT'),
+ ('S5', n, ['M1', 'A', 'T2', 'VSS'], ('12u', '0.22u', 3), 'stack middle switch: Vgs only ~VSHIFT with back bias; L 0.22u has the lower Vth at ss'),
+ ('S5P', p, ['M1', 'TRKB_BST', 'T2', 'T2'], ('6u', '0.13u', 2), 'helps S5 once TRKB_BST is low: Vsg = 1.35 V - VSHIFT; n-well on T2 (the higher side)'),
+ ('S6', n, ['B2', 'B', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'C2 bottom to VSS in idle; off in track with gate 0, source >= -0.3 V'),
+ ('S7', n, ['B2', 'A', 'TRKB_BST', 'VSS'], ('6u', '0.13u', 2), 'stack to output in track: Vgs = 1.35 V, strong'),
+ ('S8', p, ['TRKB_BST', 'A', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'output back to VDD on the A edge that opens S7: ~90 fF in ~50 ps'),
+ ('S8A', p, ['TRKB_BST', 'TRK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'small early pull-up on TRK: supplies the charge S5/S7 inject as A falls (edge dip)'),
+]
+sch('ars_booster', title, ports, devs)
+sym('ars_booster', ports)

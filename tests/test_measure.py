@@ -1,0 +1,160 @@
+"""Tests of the project's own measurement scripts (scripts/). Run: python3 -m unittest discover tests"""
+import os
+import subprocess
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, 'tests', 'cases')
+SCRIPTS = os.path.join(ROOT, 'scripts')
+
+
+def run(script, *args):
+    p = subprocess.run([sys.executable, os.path.join(SCRIPTS, script), *args],
+                       capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        if ' = ' in line and not line.startswith('#'):
+            k, v = line.split(' = ', 1)
+            figs[k.strip()] = float(v)
+    return p.returncode, figs, p.stdout
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class StressScan(unittest.TestCase):
+    def test_known_answer(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'))
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)   # drain-gate of xp1 at 1 ns
+        self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)       # p+ 0.1 V over the well at 2 ns
+        self.assertIn('x1.xp1', out)
+
+    def test_either_order(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_np.txt'), case('stress_two_devices.raw'))
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)
+        self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)
+        self.assertIn('x1.xp1', out)
+
+    def test_binary_raw_from_ngspice(self):
+        # ngspice writes the binary raw of a deck with a known worst pair: a - b = 1.5 V at 1 ns
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            raw = os.path.join(d, 'case.raw')
+            deck = open(case('stress_binary.cir')).read().replace('$rawfile', raw)
+            cir = os.path.join(d, 'case.cir')
+            open(cir, 'w').write(deck)
+            p = subprocess.run(['ngspice', '-b', cir], capture_output=True, text=True, cwd=d)
+            self.assertEqual(p.returncode, 0, p.stdout + p.stderr)
+            rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), raw)
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=2)
+
+    def test_from_time(self):
+        # the well sits at 0.1 V at 0 s (p+ drain 1.1 V over it), 0.1 V forward later
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_early_forward.raw'), '0.5e-9')
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)
+        self.assertAlmostEqual(f['well_fwd_all_v'], 1.1, places=3)   # drain a at 1.2 V over it
+        self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'), '3e-9')
+        self.assertNotEqual(rc, 0)
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'), 'soon')
+        self.assertNotEqual(rc, 0)
+
+    def test_missing_raw_fails(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('no_such.raw'))
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn('max_terminal_v', f)
+
+    def test_cut_short_raw_fails(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_cut_short.raw'))
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn('max_terminal_v', f)
+
+    def test_missing_node_fails(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_badnode.txt'), case('stress_two_devices.raw'))
+        self.assertNotEqual(rc, 0)
+
+    def test_no_device_fails(self):
+        rc, f, out = run('stress_scan.py', case('stress_listing_empty.txt'), case('stress_two_devices.raw'))
+        self.assertNotEqual(rc, 0)
+
+
+if __name__ == '__main__':
+    unittest.main()
+
+
+sys.path.insert(0, SCRIPTS)
+import offset_trim  # noqa: E402
+
+MAIN_LOG = """Circuit: offset_trim
+pass0_mv = 0.3
+pass1_mv = -0.5
+pass2_mv = 1.0
+pass3_mv = -4.2
+pass4_mv = 26.0
+pass5_mv = -24.0
+vx                  =  1.000000e-03
+pass6_mv = -0.9
+search_done = 1
+trim_code = 29
+"""
+
+
+class OffsetTrim(unittest.TestCase):
+    WANT = offset_trim.PASSES + ('trim_code', 'search_done')
+
+    def derive(self, log):
+        main = offset_trim.figures(log, self.WANT)
+        return offset_trim.derive(main, {'pass0_mv': -0.7}, {'cal_r_ohm': 222.0})
+
+    def test_known_answer(self):
+        d = self.derive(MAIN_LOG)
+        self.assertAlmostEqual(d['residual_mv'], 0.3)
+        self.assertAlmostEqual(d['untrimmed_mv'], -4.2)          # signed, for the sigma row
+        self.assertAlmostEqual(d['cm_shift_mv'], 1.5)            # 1.0 - (-0.5)
+        self.assertAlmostEqual(d['dac_range_mv'], 25.0)          # (26 - (-24)) / 2
+        self.assertAlmostEqual(d['dac_step_mv'], 50.0 / 63)
+        self.assertAlmostEqual(d['residual_live_mv'], 0.9)
+        self.assertAlmostEqual(d['residual_held_mv'], 0.7)
+        self.assertEqual(d['trim_code'], 29)
+
+    def test_cm_shift_either_order(self):
+        swapped = MAIN_LOG.replace('pass1_mv = -0.5', 'pass1_mv = 1.0').replace('pass2_mv = 1.0', 'pass2_mv = -0.5')
+        self.assertAlmostEqual(self.derive(swapped)['cm_shift_mv'], 1.5)
+        low_first = MAIN_LOG.replace('pass0_mv = 0.3', 'pass0_mv = -0.8')
+        self.assertAlmostEqual(self.derive(low_first)['cm_shift_mv'], 1.8)   # 1.0 - (-0.8)
+
+    def test_missing_pass_fails(self):
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('pass2_mv = 1.0\n', ''))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('pass3_mv = -4.2', 'pass3_mv = -4.2e'))
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('pass3_mv = -4.2', 'pass3_mv = nan'))
+
+    def test_twice_printed_fails(self):
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG + 'pass0_mv = 0.4\n')
+
+    def test_unfinished_search_fails(self):
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('search_done = 1', 'search_done = 0'))
+
+    def test_other_end(self):
+        self.assertEqual(offset_trim.other_end(-40), 105.0)
+        self.assertEqual(offset_trim.other_end(27), 105.0)
+        self.assertEqual(offset_trim.other_end(105), -40.0)
+
+    def test_no_environment_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith('SIGNOFF_')}
+        p = subprocess.run([sys.executable, os.path.join(SCRIPTS, 'offset_trim.py')],
+                           capture_output=True, text=True, env=env)
+        self.assertNotEqual(p.returncode, 0)
+        self.assertNotIn('residual_mv', p.stdout)
