@@ -64,3 +64,9 @@ all: build/gen/ars_booster.sch build/gen/ars_clkgen.sch
 build/gen/ars_%.sch: cells/gen/tab_%.py cells/gen/mksch.py
 	@mkdir -p build/gen
 	ARS_GEN_OUT=build/gen $(PYTHON) cells/gen/tab_$*.py
+
+# bench logic for the tcq bench: ars_cal, one threshold search, then +/-1 mV about it
+all: build/rtl/ars_tcq_logic.vvp
+build/rtl/ars_tcq_logic.vvp: benches/ars_tcq_logic.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ars_tcq_logic benches/ars_tcq_logic.sv $(RTL)

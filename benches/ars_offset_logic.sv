@@ -10,7 +10,8 @@
 //   pass 4 at 62: trim 0, 8 bits         pass 5 at 72: trim 63, 8 bits (DAC range and step)
 //   calibration starts at 2 and again at 82 (the bench leaves 2 mV on the line then)
 //   pass 6 at 94: mid CM, with the second trim; the schedule ends at 106.
-// wide = 1 in passes 3..5: the analog side then scales the DAC to +/-64 mV, else +/-16 mV.
+// wide = 1 in passes 3..5: the analog side then scales the DAC to +/-64 mV, else +/-16 mV. It is
+// registered with vin_code, so a pass's last code keeps its scale after the pass has ended.
 `timescale 1ns/1ps
 module ars_offset_logic (
     input  logic       clk,
@@ -61,7 +62,9 @@ module ars_offset_logic (
             3'd5:    trim = 6'd63;
             default: trim = trim_cal;
         endcase
-    assign wide = (pass >= 3'd3 && pass <= 3'd5);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) wide <= 1'b0;
+        else        wide <= (pass >= 3'd3 && pass <= 3'd5);
 
     // bit under trial at step s (s >= 1): 9, 8, ...; an 8-bit pass stops at bit 2
     always_ff @(posedge clk or negedge rst_n)

@@ -11,6 +11,10 @@ decide: AwareRailSlicer decides a PRBS of +/-5 mV at CM 0.6 V, (0.6 V + VDD)/2 a
 * (a + b -/+ |a - b|)/2: the control language has no two-argument min.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
+* 1 GOhm from every node to ground: the operating point of the whole macro (floating plates,
+* SR latch) failed to converge at ss -40 C without it; it leaks 1 nA/V, nothing against the
+* bias currents and a 1 ms time constant on the 0.6 pF gate nodes
+.options rshunt=1e9
 .param vcm_mid = {(0.6 + vdd)/2}
 .csparam vh = {vdd/2}
 .csparam vdd_c = {vdd}
@@ -49,7 +53,7 @@ ALOG [clk_d rst_d start_d dec_d] [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbi
 ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t2_a t1_a t0_a done_a dbit_a] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .options method=gear reltol=1e-4
-.save v(clk) v(inp) v(inn) v(vdiff) v(vplate) v(out) v(valid) v(cal_a) v(done_a) v(t5_a) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a)
+.save v(clk) v(inp) v(inn) v(vdiff) v(vplate) v(xtop.pre) v(xtop.preb) v(xtop.validi) v(out) v(valid) v(cal_a) v(done_a) v(t5_a) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a)
 + v(xtop.xcore.vgp) v(xtop.xcore.vgn) v(xtop.lclk) v(xtop.pb) v(tk)
 + v(xtop.xcore.xshp.p) v(xtop.xcore.xshn.p) v(xtop.xcore.xpre.cs) v(xtop.vop) v(xtop.von)
 + i(vdd) i(vmsh)
@@ -109,6 +113,9 @@ while k lt 64
       meas tran vpl find v(vplate) at=$&tpl
       let x = abs(vpl/vd)
       let isi = (isi + x + abs(isi - x))/2
+      let xp = 100*x
+      echo "cycle $&k isi_pct $&xp"
+
     end
    end
   end

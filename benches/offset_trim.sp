@@ -7,6 +7,10 @@ offset_trim: trim search, residual, untrimmed offset, CM shift, DAC range and st
 * Pass p's result is read 2.5 ns after the clock rise that resolves its last bit.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
+* 1 GOhm from every node to ground: the operating point of the whole macro (floating plates,
+* SR latch) failed to converge at ss -40 C without it; it leaks 1 nA/V, nothing against the
+* bias currents and a 1 ms time constant on the 0.6 pF gate nodes
+.options rshunt=1e9
 .param held = 0 code = 32
 .param short = 0
 .csparam shortc = {short}

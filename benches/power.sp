@@ -5,6 +5,10 @@ power: AwareRailSlicer power from VDD, VSHIFT and IBIAS at 200 MS/s
 * (their stdcell input buffers are inside the macro and counted in VDD).
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
+* 1 GOhm from every node to ground: the operating point of the whole macro (floating plates,
+* SR latch) failed to converge at ss -40 C without it; it leaks 1 nA/V, nothing against the
+* bias currents and a 1 ms time constant on the 0.6 pF gate nodes
+.options rshunt=1e9
 .param vcm_mid = {(0.6 + vdd)/2}
 .csparam vdd_c = {vdd}
 .csparam vsh_c = {vshift}

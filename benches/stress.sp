@@ -9,6 +9,10 @@ stress: terminal voltages of every sg13_lv device, start-up cycles and booster s
 * (review R1); max_terminal_v and well_fwd_v from scripts/stress_scan.py over the raw file.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
+* 1 GOhm from every node to ground: the operating point of the whole macro (floating plates,
+* SR latch) failed to converge at ss -40 C without it; it leaks 1 nA/V, nothing against the
+* bias currents and a 1 ms time constant on the 0.6 pF gate nodes
+.options rshunt=1e9
 .csparam vh = {vdd/2}
 .csparam vdd_c = {vdd}
 VDD  vdd 0 pwl(0 0 20n {vdd})

@@ -1,25 +1,32 @@
 tcq: CLK pin fall to OUT at 1 mV overdrive, both signs, after calibration
-* The whole macro as transistors (ars_top) with ars_cal in d_cosim, as in the decide bench. After
-* the search (idle line, mid common mode) the input alternates +1 mV / -1 mV at mid common mode
-* each cycle, so OUT toggles at every decision. tcq_ns is the largest delay from the CLK pin
-* crossing VDD/2 falling to OUT crossing VDD/2, over eight decisions (four of each sign).
+* The whole macro as transistors (ars_top) with benches/ars_tcq_logic.sv in d_cosim: ars_cal,
+* then a search of the trimmed comparator's threshold (its last input plus half a step), then
+* the bench drives the threshold +/-1 mV at mid common mode, the sign alternating each cycle, so
+* OUT toggles at every decision. tcq_ns is the largest delay from the CLK pin crossing VDD/2
+* falling to OUT crossing VDD/2, over ten decisions (five of each sign, cycles 37 to 46); a
+* decision that does not toggle OUT reads as more than 5 ns. (d_cosim's Icarus image runs once a
+* process, so the threshold and the overdrive share one transient.)
 * The row wants the extracted core; until the core is drawn this is the schematic.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
+* 1 GOhm from every node to ground: the operating point of the whole macro (floating plates,
+* SR latch) failed to converge at ss -40 C without it; it leaks 1 nA/V, nothing against the
+* bias currents and a 1 ms time constant on the 0.6 pF gate nodes
+.options rshunt=1e9
 .param vcm_mid = {(0.6 + vdd)/2}
 .csparam vh = {vdd/2}
 VDD  vdd 0 {vdd}
-VSH  vsh 0 {vshift}
-VMSH vsh vshift 0
+VSH  vshift 0 {vshift}
 IBIAS vdd ibias 5u
 VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
-VST  start 0 pwl(0 0 16n 0 16.05n {vdd})
-* +1 mV in even cycles, -1 mV in odd ones, from cycle 16 (81 ns) on
-VALT alt 0 pulse(1 -1 81n 50p 50p 4.95n 10n)
-VEN  en 0 pwl(0 0 81n 0 81.05n 1)
-BP   inp_s 0 v = {vcm_mid} + 0.5m*v(alt)*v(en)
-BN   inn_s 0 v = {vcm_mid} - 0.5m*v(alt)*v(en)
+* the search's input DAC (+/-16 mV, 0 V at code 512); once `after` is high the held code plus
+* half a step (the threshold) +/-1 mV
+BDAC vdac 0 v = 16m*((v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16
++ + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0))/{vdd} - 512)/512
+BIN  vin 0 v = v(vdac) + v(after_a)/{vdd}*(16m/1024 + 1m*(2*v(sgn_a)/{vdd} - 1))
+BP   inp_s 0 v = {vcm_mid} + 0.5*v(vin)
+BN   inn_s 0 v = {vcm_mid} - 0.5*v(vin)
 RSP  inp_s inp 1k
 RSN  inn_s inn 1k
 CSP  inp 0 50f
@@ -28,34 +35,37 @@ XTOP vdd 0 vshift ibias inp inn clk cal_a t0_a t1_a t2_a t3_a t4_a t5_a out outb
 XLO  out_l out vdd 0 sg13g2_buf_1
 XLB  outb_l outb vdd 0 sg13g2_buf_1
 XLV  valid_l valid vdd 0 sg13g2_buf_1
-AADC [clk rst_n start out] [clk_d rst_d start_d dec_d] adcb
+AADC [clk rst_n out] [clk_d rst_d dec_d] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-ALOG [clk_d rst_d start_d dec_d] [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ars_decide_logic.vvp"]
-ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t2_a t1_a t0_a done_a dbit_a] dacb
+ALOG [clk_d rst_d dec_d] [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d after_d sgn_d
++ c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ars_tcq_logic.vvp"]
+ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d after_d sgn_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [cal_a t5_a t4_a t3_a t2_a t1_a t0_a done_a after_a sgn_a c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.save v(clk) v(out) v(valid) v(done_a) v(inp) v(inn)
+.save v(clk) v(out) v(valid) v(done_a) v(after_a) v(vdac) v(vin)
 .control
-tran 5p 126n
-meas tran dn find v(done_a) at=80n
-let worst = 0
-let bad = 0
-if dn lt vh
-  let bad = 1
-  echo "search not done before the overdrive cycles"
+tran 5p 246n
+meas tran dn find v(done_a) at=70n
+meas tran af find v(after_a) at=195n
+meas tran vx find v(vdac) at=195n
+let vth_mv = (vx + 16m/1024)*1e3
+let bad = (dn lt vh) + (af lt vh)
+if bad gt 0
+  echo "search not done, or the overdrive never started"
 end
-let k = 17
-while k lt 25
-  let tf = 1n + 5n*k + 2.4n
+let worst = 0
+let k = 37
+while k lt 47
+  let tf = 11n + 5n*k + 2.4n
   meas tran tc when v(clk)=$&vh fall=1 td=$&tf
   meas tran to when v(out)=$&vh cross=1 td=$&tf
   let d = to - tc
   let worst = (worst + d + abs(worst - d))/2
   let k = k + 1
 end
-let tcq_ns = worst*1e9
-* a missed decision leaves OUT still, the measure then finds the next cycle's edge: > 5 ns
-let tcq_ns = tcq_ns + 10*bad
+let tcq_ns = worst*1e9 + 10*bad
+echo "threshold_mv = $&vth_mv"
 echo "tcq_ns = $&tcq_ns"
 .endc
 .end

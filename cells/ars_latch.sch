@@ -178,3 +178,20 @@ C {capa.sym} 1000 300 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1000 270 0 0 {name=l111 lab=OB}
 C {lab_pin.sym} 1000 330 0 0 {name=l112 lab=VSS}
 T {wire-load estimates on the regeneration nodes} 800 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MCQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 1580 300 0 0 {name=l114 lab=NQ}
+C {lab_pin.sym} 1620 330 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 1620 300 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MCQB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 1980 300 0 0 {name=l118 lab=NQB}
+C {lab_pin.sym} 2020 330 0 0 {name=l119 lab=VDD}
+C {lab_pin.sym} 2020 300 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MCV l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 2380 300 0 0 {name=l122 lab=NV}
+C {lab_pin.sym} 2420 330 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2420 300 0 0 {name=l124 lab=VDD}
+T {pMOS capacitors (about 15 fF, inverted while the node is low) on the NAND stack nodes: the stress
+bench at ff saw a floating stack node kicked 0.17 V below ground by its gate edge (1.485 V d-s)} 1600 380 0 0 0.2 0.2 {}

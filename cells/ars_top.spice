@@ -5,8 +5,10 @@
 .subckt ars_top VDD VSS VSHIFT IBIAS INP INN CLK CAL T0 T1 T2 T3 T4 T5 OUT OUTB VALID
 * clock enters through a stdcell buffer (50 ps edges into clkgen)
 xbclk CLKI CLK VDD VSS sg13g2_buf_4
-xbcal CALI CAL VDD VSS sg13g2_buf_1
-xical CALB CALI VDD VSS sg13g2_inv_1
+* CAL and CALB drive the calibration switch's wide gates, which the input steps couple into:
+* the stress bench at ff saw an inv_1 output kicked past its rail (1.47 V d-s), so x4 drive
+xbcal CALI CAL VDD VSS sg13g2_buf_4
+xical CALB CALI VDD VSS sg13g2_inv_4
 xbt0  TI0 T0 VDD VSS sg13g2_buf_1
 xbt1  TI1 T1 VDD VSS sg13g2_buf_1
 xbt2  TI2 T2 VDD VSS sg13g2_buf_1

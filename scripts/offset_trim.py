@@ -23,6 +23,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIG = re.compile(r'^([A-Za-z_][A-Za-z_0-9]*) = (\S+)\s*$')
 PASSES = ('pass0_mv', 'pass1_mv', 'pass2_mv', 'pass3_mv', 'pass4_mv', 'pass5_mv', 'pass6_mv')
+# each pass's search window (mV, +/-): a result at its edge means the search ran out of range
+# (or the comparator never answered), which is no measurement
+WINDOW = {'pass0_mv': 16, 'pass1_mv': 16, 'pass2_mv': 16, 'pass3_mv': 64, 'pass4_mv': 64,
+          'pass5_mv': 64, 'pass6_mv': 16}
 
 
 class BenchError(Exception):
@@ -52,10 +56,18 @@ def figures(text, wanted):
     return found
 
 
+def in_window(figs):
+    for name, v in figs.items():
+        if name in WINDOW and abs(v) >= 0.98 * WINDOW[name]:
+            raise BenchError(f'{name} = {v} mV is at the edge of its +/-{WINDOW[name]} mV search')
+
+
 def derive(main, held, cal):
     """The bench's figures from the three runs' raw figures (all in mV, ohm)."""
     if main['search_done'] != 1:
         raise BenchError('the trim search did not finish')
+    in_window(main)
+    in_window(held)
     trimmed = [main['pass0_mv'], main['pass1_mv'], main['pass2_mv']]
     span = main['pass4_mv'] - main['pass5_mv']   # code 0 minus code 63: a code step lowers the threshold
     return {
@@ -137,6 +149,7 @@ def main():
                     ('pass0_mv', 'trim_code', 'search_done'))
             if f['search_done'] != 1:
                 raise BenchError('the trim search did not finish')
+            in_window(f)
             print(f"residual_mv = {abs(f['pass0_mv']):.6g}")
             print(f"trim_code = {f['trim_code']:.6g}")
             return 0

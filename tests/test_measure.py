@@ -84,8 +84,6 @@ class StressScan(unittest.TestCase):
         self.assertNotEqual(rc, 0)
 
 
-if __name__ == '__main__':
-    unittest.main()
 
 
 sys.path.insert(0, SCRIPTS)
@@ -147,6 +145,13 @@ class OffsetTrim(unittest.TestCase):
         with self.assertRaises(offset_trim.BenchError):
             self.derive(MAIN_LOG.replace('search_done = 1', 'search_done = 0'))
 
+    def test_search_at_its_edge_fails(self):
+        # a comparator that never answers drives the input search to the edge of its window
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('pass0_mv = 0.3', 'pass0_mv = 15.98'))
+        with self.assertRaises(offset_trim.BenchError):
+            self.derive(MAIN_LOG.replace('pass5_mv = -24.0', 'pass5_mv = -63.75'))
+
     def test_other_end(self):
         self.assertEqual(offset_trim.other_end(-40), 105.0)
         self.assertEqual(offset_trim.other_end(27), 105.0)
@@ -158,3 +163,40 @@ class OffsetTrim(unittest.TestCase):
                            capture_output=True, text=True, env=env)
         self.assertNotEqual(p.returncode, 0)
         self.assertNotIn('residual_mv', p.stdout)
+
+
+class BenchLogic(unittest.TestCase):
+    """The bench logic's searches (benches/ars_offset_logic.sv, ars_tcq_logic.sv) around an ideal
+    comparator with a known offset (tests/cases/bench_logic_tb.sv), offsets of both signs."""
+
+    def run_tb(self, vos, *extra):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            img = os.path.join(d, 'tb.vvp')
+            src = [case('bench_logic_tb.sv'), os.path.join(ROOT, 'benches', 'ars_offset_logic.sv'),
+                   os.path.join(ROOT, 'benches', 'ars_tcq_logic.sv'), os.path.join(ROOT, 'rtl', 'ars_cal.sv')]
+            p = subprocess.run(['iverilog', '-g2012', '-s', 'bench_logic_tb', '-o', img] + src,
+                               capture_output=True, text=True)
+            self.assertEqual(p.returncode, 0, p.stderr)
+            p = subprocess.run(['vvp', '-n', img, f'+vos={vos}', *extra], capture_output=True, text=True)
+        return p.stdout
+
+    def test_positive_offset(self):
+        out = self.run_tb(3.1)
+        self.assertEqual(out.count('PASS'), 6, out)
+        self.assertNotIn('FAIL', out)
+
+    def test_negative_offset(self):
+        out = self.run_tb(-7.3)
+        self.assertEqual(out.count('PASS'), 6, out)
+        self.assertNotIn('FAIL', out)
+
+    def test_swapped_sign_fails(self):
+        # a comparator of the wrong sign drives every search to a wrong answer: the checks fail
+        out = self.run_tb(3.1, '+swap')
+        self.assertIn('FAIL', out)
+        self.assertIn('FAIL pass3 trim 32', out)
+
+
+if __name__ == '__main__':
+    unittest.main()

@@ -4,36 +4,49 @@
 #   python3 cells/gen/tab_clkgen.py
 import sys; sys.path.insert(0, 'cells/gen')
 from mksch import sch, sym
-title = ('ars_clkgen: TRK = CLK through two inverters; LCLK = NAND(!CLK, TRKB_BST sensed high): '
+title = ('ars_clkgen: TRK = AND(CLK, CLK delayed by four inverters): it rises six gates after CLK, '
+         'falls two gates after it (the sample instant stays close to the CLK pin); LCLK = NAND(!CLK, TRKB_BST sensed high): '
          'rises with CLK, falls only once TRKB_BST is back high (review R2); PRE = NOR(CLK, NAND(VALID, '
-         'TRKB_BST sensed high)): off one gate after CLK rises, two gates before TRK, never on while '
-         'the booster is low. Gates on TRKB_BST see at most VDD - TRKB_BST (<= 1.40 V).')
+         'TRKB_BST sensed high)) buffered through PREB: PREB off two gates and PRE three gates after CLK '
+         'rises, TRK six gates after; never on while the booster is low. Gates on TRKB_BST see at most VDD - TRKB_BST (<= 1.40 V).')
 ports = [('VDD', 'io'), ('VSS', 'io'), ('CLK', 'in'), ('VALID', 'in'), ('TRKB_BST', 'in'),
          ('TRK', 'out'), ('LCLK', 'out'), ('PRE', 'out'), ('PREB', 'out')]
 n, p = 'nmos', 'pmos'
 devs = [
  ('MT1P', p, ['C1B', 'CLK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'first TRK inverter: fan-out ~6 into MT2, keeps the CLK pin load small'),
  ('MT1N', n, ['C1B', 'CLK', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'first TRK inverter pull-down'),
- ('MT2P', p, ['TRK', 'C1B', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'TRK driver: ~70 fF (booster input, two TG nMOS gates, wire)'),
- ('MT2N', n, ['TRK', 'C1B', 'VSS', 'VSS'], ('6u', '0.13u', 2), 'TRK driver pull-down: TRK fall starts the sample instant'),
+ ('MTD1P', p, ['CD1', 'C1B', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'TRK delay, first of two: TRK rises after PRE and PREB are off (PRE has two buffer stages)'),
+ ('MTD1N', n, ['CD1', 'C1B', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'TRK delay pull-down'),
+ ('MTD2P', p, ['CD2', 'CD1', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'TRK delay, second'),
+ ('MTD2N', n, ['CD2', 'CD1', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'TRK delay pull-down'),
+ ('MTD3P', p, ['CD3', 'CD2', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'TRK delay, third: blk_clkgen at ff had PRE off only 25 ps before TRK with four gates in all'),
+ ('MTD3N', n, ['CD3', 'CD2', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'TRK delay pull-down'),
+ ('MTAP1', p, ['TKN', 'CLK', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'TKN = NAND(CLK, CD3): CLK falling lifts TKN at once (the sample instant); wide for the TRK driver load'),
+ ('MTAP2', p, ['TKN', 'CD3', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'NAND leg on the delayed CLK'),
+ ('MTAN1', n, ['TKN', 'CD3', 'NTK', 'VSS'], ('4u', '0.13u', 1), 'NAND series nMOS on CD3: TKN falls (TRK rises) only after the delay'),
+ ('MTAN2', n, ['NTK', 'CLK', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'NAND series nMOS on CLK, at the rail'),
+ ('MT2P', p, ['TRK', 'TKN', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'TRK driver: ~70 fF (booster input, two TG nMOS gates, wire)'),
+ ('MT2N', n, ['TRK', 'TKN', 'VSS', 'VSS'], ('6u', '0.13u', 2), 'TRK driver pull-down: TRK fall starts the sample instant'),
  ('MSP', p, ['SNS', 'TRKB_BST', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'sense of TRKB_BST: Vsg up to 1.40 V, within the 1.45 V row'),
- ('MSN', n, ['SNS', 'TRKB_BST', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'sense pull-down: gate goes below ground (off) while tracking'),
- ('MSBP', p, ['SNSB', 'SNS', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'SNSB = TRKB_BST high, buffered; 2u so the Miller kick from SNS stays small'),
- ('MSBN', n, ['SNSB', 'SNS', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'SNSB pull-down'),
+ ('MSN', n, ['SNS', 'TRKB_BST', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'sense pull-down: gate below ground (off) while tracking; 2u so SNS falls fast once the TG is off (tcq at ss)'),
+ ('MSBP', p, ['SNSB', 'SNS', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'SNSB = TRKB_BST high, buffered; drives the 8u LCLK pull-down'),
+ ('MSBN', n, ['SNSB', 'SNS', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'SNSB pull-down'),
  ('ML1P', p, ['LCLK', 'C1B', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'LCLK rises with CLK: drives ~30 fF latch load'),
  ('ML2P', p, ['LCLK', 'SNSB', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'holds LCLK high while TRKB_BST is low'),
- ('ML1N', n, ['LCLK', 'SNSB', 'NL1', 'VSS'], ('3u', '0.13u', 1), 'LCLK fall, series: TRKB_BST back high (TG off); at the output so NL1 follows LCLK'),
- ('ML2N', n, ['NL1', 'C1B', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'LCLK fall, series: CLK low; fast input at the rail'),
+ ('ML1N', n, ['LCLK', 'SNSB', 'NL1', 'VSS'], ('8u', '0.13u', 2), 'LCLK fall, series: TRKB_BST back high (TG off); at the output so NL1 follows LCLK; 8u: the strobe edge into ~55 fF starts the decision (tcq at ss)'),
+ ('ML2N', n, ['NL1', 'C1B', 'VSS', 'VSS'], ('8u', '0.13u', 2), 'LCLK fall, series: CLK low; fast input at the rail'),
  ('MX1P', p, ['X', 'VALID', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X = NAND(VALID, SNSB): high = not ready to precharge; held low firmly against the PRE edge kick (ff stress)'),
  ('MX2P', p, ['X', 'SNSB', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X high while TRKB_BST is low'),
  ('MX1N', n, ['X', 'SNSB', 'NX', 'VSS'], ('3u', '0.13u', 1), 'X series nMOS on SNSB, at the output: VALID is still high when SNSB falls, so NX never floats on that edge'),
  ('MX2N', n, ['NX', 'VALID', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'X series nMOS on VALID, at the rail'),
- ('MP1P', p, ['NP1', 'CLK', 'VDD', 'VDD'], ('0.5u', '0.13u', 1), 'PRE = NOR(CLK, X); CLK device at the rail and small: when NP1 floats, its CLK kick is shared with MP2P junctions (stress at ff)'),
- ('MP2P', p, ['PRE', 'X', 'NP1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS on X, at the output: PRE up once the latch has decided'),
- ('MP1N', n, ['PRE', 'CLK', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PRE off one gate after CLK rises: >= 50 ps before TRK'),
- ('MP2N', n, ['PRE', 'X', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'PRE off when VALID falls or TRKB_BST goes low'),
- ('MPBP', p, ['PREB', 'PRE', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'PREB driver: two 8u pMOS gates, ~40 fF'),
- ('MPBN', n, ['PREB', 'PRE', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PREB pull-down: precharge pMOS on'),
+ ('MP1P', p, ['NP1', 'CLK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'PRN = NOR(CLK, X); CLK device at the rail: when NP1 floats, its CLK kick is shared with MP2P junctions (stress at ff)'),
+ ('MP2P', p, ['PRN', 'X', 'NP1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS on X, at the output: PRN up once the latch has decided; loaded by MPB only'),
+ ('MP1N', n, ['PRN', 'CLK', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PRN off one gate after CLK rises'),
+ ('MP2N', n, ['PRN', 'X', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'PRN off when VALID falls or TRKB_BST goes low'),
+ ('MPBP', p, ['PREB', 'PRN', 'VDD', 'VDD'], ('8u', '0.13u', 2), 'PREB driver: two 20u precharge pMOS gates (~100 fF) and MPR; off (high) two gates after CLK rises'),
+ ('MPBN', n, ['PREB', 'PRN', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'PREB pull-down: precharge pMOS on'),
+ ('MPRP', p, ['PRE', 'PREB', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'PRE driver: two 20u reset nMOS gates (~100 fF), on soon after PREB falls'),
+ ('MPRN', n, ['PRE', 'PREB', 'VSS', 'VSS'], ('6u', '0.13u', 2), 'PRE pull-down: reset switches off three gates after CLK rises, before TRK'),
 ]
 sch('ars_clkgen', title, ports, devs)
 sym('ars_clkgen', ports)

@@ -1,0 +1,64 @@
+// Self-checking test of the bench logic (benches/ars_offset_logic.sv, benches/ars_tcq_logic.sv)
+// around an ideal comparator: dec = (input > threshold), threshold = VOS - STEP * (trim - 31.5)
+// mV, decided at each falling clock edge on the input set at the rising edge before. Written for
+// tests/test_measure.py, which runs it with +vos=... (and +swap) and reads its PASS / FAIL lines.
+`timescale 1ns/1ps
+module bench_logic_tb;
+    logic clk = 0, rst_n = 0;
+    always #2.5 clk = ~clk;
+    initial #12 rst_n = 1;
+
+    real vos, step = 0.8;
+    bit swap;                                  // +swap: a comparator of the wrong sign, which must fail
+    initial begin
+        if (!$value$plusargs("vos=%f", vos)) vos = 0.0;
+        swap = $test$plusargs("swap");
+    end
+
+    // offset bench logic
+    logic dec_o, cal_o, done_o, wide_o;  logic [5:0] trim_o;  logic [9:0] code_o;
+    ars_offset_logic uo (.clk, .rst_n, .dec(dec_o), .cal(cal_o), .trim(trim_o), .done(done_o),
+                         .wide(wide_o), .vin_code(code_o));
+    // tcq bench logic
+    logic dec_t, cal_t, done_t, after_t, sgn_t;  logic [5:0] trim_t;  logic [9:0] code_t;
+    ars_tcq_logic ut (.clk, .rst_n, .dec(dec_t), .cal(cal_t), .trim(trim_t), .done(done_t),
+                      .after(after_t), .sgn(sgn_t), .vin_code(code_t));
+
+    function real thr(input logic [5:0] t); thr = vos - step * ($itor(t) - 31.5); endfunction
+    function real vin(input logic [9:0] c, input logic w);
+        vin = (w ? 64.0 : 16.0) * ($itor(c) - 512.0) / 512.0;
+    endfunction
+    always @(negedge clk) begin
+        dec_o <= swap ^ (cal_o ? (0.0 > thr(trim_o)) : (vin(code_o, wide_o) > thr(trim_o)));
+        dec_t <= swap ^ (cal_t ? (0.0 > thr(trim_t)) : (vin(code_t, 1'b0) > thr(trim_t)));
+    end
+
+    integer cyc = 0, fails = 0;
+    always @(posedge clk) if (rst_n) cyc <= cyc + 1;
+
+    task check(input string what, input real got, input real want, input real tol);
+        if (got > want + tol || got < want - tol) begin
+            $display("FAIL %s: %f mV, want %f +/- %f", what, got, want, tol); fails = fails + 1;
+        end else $display("PASS %s: %f mV (want %f)", what, got, want);
+    endtask
+
+    // a pass's result: its last code plus half of its step (8-bit passes: 4 codes), read after
+    // the clock rise that resolves its last bit (cycle first + bits + 2), as the decks do
+    real lsb, res;
+    always @(negedge clk) begin
+        case (cyc)
+            26:  begin res = vin(code_o, wide_o) + 16.0/1024;      check("pass0 trimmed", res, thr(trim_o), 0.04); end
+            62:  begin res = vin(code_o, wide_o) + 64.0/1024;      check("pass3 trim 32", res, thr(6'd32), 0.13); end
+            72:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass4 trim 0", res, thr(6'd0), 0.51); end
+            82:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass5 trim 63", res, thr(6'd63), 0.51); end
+            106: begin res = vin(code_o, wide_o) + 16.0/1024;      check("pass6 trimmed again", res, thr(trim_o), 0.04); end
+            40:  begin res = vin(code_t, 1'b0) + 16.0/1024;        check("tcq threshold", res, thr(trim_t), 0.04); end
+            110: begin
+                if (!done_o || !done_t) begin $display("FAIL search not done"); fails = fails + 1; end
+                if (!after_t) begin $display("FAIL tcq overdrive never started"); fails = fails + 1; end
+                $display("trim %0d, %0d failures", trim_o, fails);
+                $finish;
+            end
+        endcase
+    end
+endmodule
