@@ -28,25 +28,27 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MI1 l=0.3u w=8u ng=1 m=1 model=s
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=NT}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=VOP}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=XA}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=NT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MI2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=NT}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=VON}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=XB}
-C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=NT}
 T {input pair: 8u x 0.3u = 2.4 um2 each, latch offset sigma about 1.4 mV (Avt 2.2 mV um, review R4);
-L 0.3u lowers |Vth| for ss cold (review R8); 8u carries the regeneration current} 460 -120 0 0 0.2 0.2 {}
+L 0.3u lowers |Vth| for ss cold (review R8); 8u carries the regeneration current.
+n-wells of the input and cross pMOS on NT: no body effect, and XA, XB kicked below ground
+at the strobe edge no longer see VDD across their junction (stress, ff: 1.52 V with wells on VDD)} 460 -120 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l13 lab=XA}
 C {lab_pin.sym} -20 100 0 0 {name=l14 lab=OB}
 C {lab_pin.sym} 20 130 0 0 {name=l15 lab=OA}
-C {lab_pin.sym} 20 100 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 20 100 0 0 {name=l16 lab=NT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MP2 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l17 lab=XB}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=OA}
 C {lab_pin.sym} 420 130 0 0 {name=l19 lab=OB}
-C {lab_pin.sym} 420 100 0 0 {name=l20 lab=VDD}
+C {lab_pin.sym} 420 100 0 0 {name=l20 lab=NT}
 T {cross-coupled pMOS: 4u x 0.15u; blk_latch at ss -40 C measured it faster than L 0.3u (less gate load on the outputs)} 460 90 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

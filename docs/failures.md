@@ -46,3 +46,56 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   grew 1.36x from -40 C to 105 C. Fix: replica gates lifted to about 0.23 V.
 - **Low-current nMOS mirrors off by 15-21 %** (l=2u at 1-2 uA). Fix: l=6u at matched density;
   the cold-to-hot ratio of a held code's correction went to 1.10.
+
+## ars_booster, ars_clkgen (block benches blk_booster, blk_clkgen)
+
+- **Booster caps undercharged, swing drifting from 0.24 V to 0.96 V over the cycles.** Cause: 2 um
+  VSHIFT pMOS switches at Vsg 0.75 V. Fix: S1 16u with its n-well on T1, S4 12u with its n-well on
+  VSHIFT.
+- **Slow booster settling at ss (about 1 ns).** Cause: the stack's middle switch S5 runs at Vgs
+  about VSHIFT. Partly fixed: L 0.22u, 12u and the S5P helper; ss still takes about 1 ns.
+- **Stress at release, 1.51 V:** S8 gated by TRK pulled the stack up while S7 was still on. Gating
+  S8 from the idle phase made the release 400 ps and let the output float to -0.36 V (1.59 V).
+  Fix: S7 and S8 share gate A, plus S8A on TRK.
+- **Output dip to -0.36 V at release.** Cause: S2 let go of T1 before A fell. Fix: S2 split into an
+  early and a late half.
+- **Floating series nodes in the clock generator's NAND/NOR kicked past the rails at ff
+  (1.47-1.66 V).** Fix: the fast input at the rail, and a small rail-side device in the PRE NOR.
+- **No precharge at ss in the whole macro** (decide, ss: 103 % of the previous input left on the
+  plates). Cause: PRE and PREB were sized for the brief's 2u/8u switches; the shifter's are
+  20u ng=4 on both, so PRE rose over about 1 ns and PREB fell only as CLK rose. Fix: PRE = NOR
+  buffered through a PREB driver (8u/4u) and a PRE driver (12u/6u); TRK delayed by two more
+  inverters so PRE is still off >= 50 ps before TRK (blk_clkgen ff: 25 ps with four gates, 58 ps
+  with six). decide ss then: 3.5 % worst (CM 0.6 V).
+- **tcq 1.87 ns (ss -40 C) and 1.97 ns (ss 105 C) against 1.5 ns** (tcq, first whole-macro runs,
+  with a fixed trim and no threshold search). Attempts, each run at ss both temperatures:
+  1. latch resized (see ars_latch below): the latch alone 1.43 -> 0.93 ns at 1 mV;
+  2. TRK = AND(CLK, CLK delayed): the sample edge falls two gates after CLK, not six
+     (blk_clkgen ss: TRK fall 355 -> 121 ps); tcq 1.68 / 1.66 ns;
+  3. the strobe path: sense nMOS 2u, SNSB 4u/2u, LCLK pull-down 8u (blk_clkgen ss: LCLK after the
+     TG off 174 -> 133 ps); tcq at a searched threshold +/-1 mV: 1.61 ns (-40 C), 1.62 ns (105 C).
+  Still out by about 0.12 ns: the latch's regeneration at about 1.7 mV (0.9 ns) and the CLK buffer,
+  booster release and sense (0.56 ns to the strobe) dominate. Listed in signoff/pending.
+
+## Whole macro (decide, tcq, stress, offset_trim)
+
+- **Stress 1.485 V at ff in the latch's NAND SR** (stress, ff: d-s of the stacked nMOS). Cause: the
+  stack's middle node floats while its lower device is off, and that device's gate edge kicks it
+  0.17 V below ground. Fix: a pMOS capacitor (1u x 1u, about 15 fF while the node is low) on each
+  stack node: 1.443 V.
+- **Stress 1.467 V at ff on the CALB inverter** (sg13g2_inv_1 driving the calibration switch's
+  wide gates, which the input steps couple into). Fix: CAL through sg13g2_buf_4, CALB through
+  sg13g2_inv_4.
+- **Operating point failed at ss -40 C** ("timestep too small" in the transient's operating
+  point: floating plates and the SR latch). Ramping the supplies from 0 V instead let the trim
+  DAC's bias start far from its point: its unit sources' gates (about 4 pF) are charged by about
+  1 uA and take microseconds, so the search found code 0 and the decide bench made 9 wrong
+  decisions (decide, tt). Fix: DC supplies again, and 1 GOhm from every node to ground in the
+  transient decks (.options rshunt=1e9). The DAC bias's slow start after power-up stays open.
+- **Bench: d_cosim cannot run a second transient** ("This VVP simulation has already run and can
+  not be reused"). The tcq bench's threshold and overdrive now share one transient (bench logic
+  ars_tcq_logic).
+- **Bench: the DAC range read +44 / -11 mV at ss** (offset_trim, ss). Cause: the search DAC's
+  scale flag `wide` fell at the clock rise that made pass 5's result final, so its last code was
+  read at a quarter of its scale. Fix: `wide` registered with the code; the bench-logic test
+  (tests/cases/bench_logic_tb.sv) reads every pass at the decks' read cycle.
