@@ -32,7 +32,32 @@ typed out from device tables by `cells/gen/mksch.py`; the tables hold the reason
 
 ## Results
 
-RESULTS_TABLE
+All figures: schematic, `signoff run signoff/ars.toml` of commit 3b71aa1, worst over the corners,
+temperatures and mismatch samples the row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C).
+
+| row (specification) | bench | figure | worst | where | limit | status |
+|---|---|---|---|---|---|---|
+| decide_tt | decide | wrong_decisions | 0 | tt | 0 | met |
+| decide | decide | wrong_decisions | 0 | tt, ss, ff | 0 | met |
+| tcq | tcq | tcq_ns | 1.657 ns | ss 105 C (1.655 at -40 C) | 1.5 ns | missed, pending |
+| offset_trimmed | offset_trim | residual_mv | 1.55 mV | tt 1.08 V, sample 6 | 2 mV | met |
+| offset_sigma_untrimmed | offset_trim | untrimmed_mv (sigma) | 3.35 mV | tt 1.08 V, 10 samples | reported | - |
+| stress | stress | max_terminal_v | 1.448 V | ff -40 C | 1.45 V | met |
+| startup | stress | startup_cycles | 0 | all | 4 | met |
+| noise | noise | vn_mv_rms (estimate, .noise) | 0.327 mV | ff | 0.8 mV | met |
+| power | power | power_mw | 0.543 mW | tt | 0.6 mW | met |
+| model_agree | (model) | tdec_err_pct | - | - | 20 % | not built, pending |
+| logic_bench, flow_* | (logic bench, flow) | - | - | - | - | not built, pending |
+| logic_reset | logic | reset_unknowns | 0 | (RTL) | 0 | met (`signoff sim`, after 3b71aa1) |
+| decide_ss_1v32 (own) | decide | wrong_decisions | 0 | ss 1.32 V | 0 | met |
+| offset_held_temp (own) | offset_trim | residual_held_mv | 3.67 mV | tt, 27 C -> 105 C | 2 mV | missed, pending |
+| booster_swing_peak / _settled (own) | blk_booster | swing_max_v / swing_end_min_v | 1.385 / 1.365 V | ff 105 C / ss -40 C | <= 1.40 / >= 1.30 V | met |
+| stretch: decide_1v0, offset_trimmed_1v0, stress_1v0, startup_1v0, noise_1v0, power_1v0 | | | 0; 1.77 mV; 1.446 V; 0; 0.603 mV; 0.404 mW | | | met |
+| stretch: tcq_1v0 | tcq | tcq_ns | 2.21 ns | ss -40 C 1.0 V | 1.5 ns | missed |
+| stretch: offset_cm_shift | offset_trim | cm_shift_mv | 1.50 mV | ss 1.08 V | 3 mV | met |
+
+The review of R1 to R9 with their figures is `docs/review.md`; the cases of the second review
+are in `doc/design_review.rst`.
 
 Every figure above is from the schematic (no layout is drawn yet) and from the `signoff run` named
 in its row. Rows not met stand in `signoff/pending` with their best figure and reason.
