@@ -26,14 +26,14 @@ def case(name):
 
 class StressScan(unittest.TestCase):
     def test_known_answer(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.rawtxt'))
         self.assertEqual(rc, 0, out)
         self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)   # drain-gate of xp1 at 1 ns
         self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)       # p+ 0.1 V over the well at 2 ns
         self.assertIn('x1.xp1', out)
 
     def test_either_order(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_np.txt'), case('stress_two_devices.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_np.txt'), case('stress_two_devices.rawtxt'))
         self.assertEqual(rc, 0, out)
         self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)
         self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)
@@ -55,32 +55,32 @@ class StressScan(unittest.TestCase):
 
     def test_from_time(self):
         # the well sits at 0.1 V at 0 s (p+ drain 1.1 V over it), 0.1 V forward later
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_early_forward.raw'), '0.5e-9')
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_early_forward.rawtxt'), '0.5e-9')
         self.assertEqual(rc, 0, out)
         self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)
         self.assertAlmostEqual(f['well_fwd_all_v'], 1.1, places=3)   # drain a at 1.2 V over it
         self.assertAlmostEqual(f['max_terminal_v'], 1.5, places=3)
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'), '3e-9')
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.rawtxt'), '3e-9')
         self.assertNotEqual(rc, 0)
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.raw'), 'soon')
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.rawtxt'), 'soon')
         self.assertNotEqual(rc, 0)
 
     def test_missing_raw_fails(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('no_such.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('no_such.rawtxt'))
         self.assertNotEqual(rc, 0)
         self.assertNotIn('max_terminal_v', f)
 
     def test_cut_short_raw_fails(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_cut_short.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_cut_short.rawtxt'))
         self.assertNotEqual(rc, 0)
         self.assertNotIn('max_terminal_v', f)
 
     def test_missing_node_fails(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_badnode.txt'), case('stress_two_devices.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_badnode.txt'), case('stress_two_devices.rawtxt'))
         self.assertNotEqual(rc, 0)
 
     def test_no_device_fails(self):
-        rc, f, out = run('stress_scan.py', case('stress_listing_empty.txt'), case('stress_two_devices.raw'))
+        rc, f, out = run('stress_scan.py', case('stress_listing_empty.txt'), case('stress_two_devices.rawtxt'))
         self.assertNotEqual(rc, 0)
 
 
