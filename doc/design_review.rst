@@ -27,7 +27,11 @@ and the reference mirror.
 
 *Row:* ``offset_held_temp`` in ``signoff/ars.toml``: the offset_trim command trims at the corner's
 temperature, holds the code, and measures the residual at the other temperature end, in every
-mismatch sample (residual_held_mv, 2 mV, the trimmed row's bound).
+mismatch sample (residual_held_mv, 2 mV, the trimmed row's bound). The signoff run of commit
+3b71aa1 missed it: 3.67 mV in the worst of 20 samples (tt, trimmed at 27 C, measured at 105 C),
+6 samples over 2 mV; it stands in ``signoff/pending``. How much of that is the DAC (1.10 times
+in ``blk_preamp``) and how much the untrimmed offset's own drift with temperature was not
+measured apart.
 
 Case 2: the VSHIFT switch's n-well forward biased near VDD
 ----------------------------------------------------------

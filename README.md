@@ -32,7 +32,8 @@ typed out from device tables by `cells/gen/mksch.py`; the tables hold the reason
 
 ## Results
 
-All figures: schematic, `signoff run signoff/ars.toml` of commit 3b71aa1, worst over the corners,
+All figures: schematic, `signoff run signoff/ars.toml` of commit 3b71aa1, the same in the CI run
+(`.ci/run`, fresh clone, empty HOME) of commit f88163b, worst over the corners,
 temperatures and mismatch samples the row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C).
 
 | row (specification) | bench | figure | worst | where | limit | status |
@@ -48,7 +49,7 @@ temperatures and mismatch samples the row names (tt 1.2 V 27 C, ss 1.08 V -40 C,
 | power | power | power_mw | 0.543 mW | tt | 0.6 mW | met |
 | model_agree | (model) | tdec_err_pct | - | - | 20 % | not built, pending |
 | logic_bench, flow_* | (logic bench, flow) | - | - | - | - | not built, pending |
-| logic_reset | logic | reset_unknowns | 0 | (RTL) | 0 | met (`signoff sim`, after 3b71aa1) |
+| logic_reset | logic | reset_unknowns | 0 | (RTL) | 0 | met (CI run of f88163b) |
 | decide_ss_1v32 (own) | decide | wrong_decisions | 0 | ss 1.32 V | 0 | met |
 | offset_held_temp (own) | offset_trim | residual_held_mv | 3.67 mV | tt, 27 C -> 105 C | 2 mV | missed, pending |
 | booster_swing_peak / _settled (own) | blk_booster | swing_max_v / swing_end_min_v | 1.385 / 1.365 V | ff 105 C / ss -40 C | <= 1.40 / >= 1.30 V | met |

@@ -2,7 +2,8 @@
 
 The project's own answer to each finding of *AwareRailSlicer: design review of the plan* (R1 to
 R9), and to what the runs found beside them. Every figure is from the schematic, and from the
-`signoff run signoff/ars.toml` of commit 3b71aa1 unless a block bench is named (block benches are
+`signoff run signoff/ars.toml` of commit 3b71aa1 (the CI run of f88163b gave the same figures)
+unless a block bench is named (block benches are
 `signoff sim` runs outside CI, on the cells of the same commit). "Holds" means the figure meets
 the plan's target at the named corner; a finding not answered stays open, and a row it feeds
 stands in `signoff/pending`.
@@ -28,3 +29,19 @@ stands in `signoff/pending`.
 | the plate does not settle within 1 % in the track phase at VIN = 0.6 V | blk_shift settle_err_pct | 7.5 % (tt), 9.6..12.8 % (ss at 1.08 / 1.2 / 1.32 V), 3.7 % (ff) | open: a gain loss, not memory (the plate is reset each cycle); the 1 kOhm source and the switch into the pair's 0.55 pF |
 | a held trim code at the other temperature end | offset_trim residual_held_mv (row offset_held_temp) | 3.67 mV worst of 20 samples (tt) | open, in signoff/pending (second review, case 1) |
 | stress margin | stress max_terminal_v | 1.448 V (ff -40 C), 1.4465 V (ss -40 C) against 1.45 V | holds, with 2 to 4 mV to spare |
+
+## Finds in documents the project does not edit
+
+Found by the block work in *AwareRailSlicer: architecture* (and the briefs taken from it); the
+design follows the runs, and the documents are left as they are:
+
+- Timing (R3) still puts the VSHIFT switch's n-well on VSHIFT; the second review (case 2) and the
+  stress run put it on the plate (doc/design_review.rst, case 2).
+- Stress and R1 give the input switch's pMOS "longer L (lower threshold in this kit)"; at W 4 um
+  the lower |Vth| of a longer L does not make up for the W/L lost (ss -40 C, VIN 0.6 V, gate at
+  VDD - 1.35 V: 2.2 kOhm at L 0.4 um, 1.35 kOhm at L 0.2 um, at 1.08 V; blk_shift sweeps).
+- Offset and trim takes a_DM = Cb / (Cb + Cg) with the pair's Cgs; the real load on each gate is
+  about 0.55 pF (0.20 pF intrinsic, 0.13 pF overlap, and the gate-drain overlap times 1 + A), so
+  a_DM is about 0.55 with the largest Cb that R3's precharge allows.
+- R8's latch devices at L 0.3 to 0.5 um: the cross-coupled pMOS measured faster at L 0.15 um
+  (blk_latch, ss); the nMOS keep L 0.3 um.
