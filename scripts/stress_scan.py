@@ -55,31 +55,24 @@ def scan(listing, raw, t_from=None):
         late = wave(sig, 'time') >= t_from
         if not late.any():
             raise RawError(f'no time point after {t_from:g} s')
-    worst = (-1.0, '', '')
+    per_dev = []               # (largest |V(a) - V(b)|, device, pair) of each device
     fwd = (-9.0, '')
     fwd_all = -9.0
-    per_dev = []
     for name, kind, nodes in devices(listing):
         v = {}
         for tag, node in zip('dgsb', nodes):
             w = wave(sig, node)
             v[tag] = zero if w is None else w
-        dev_worst = (-1.0, '')
-        for a, b in itertools.combinations('dgsb', 2):
-            m = float(np.max(np.abs(v[a] - v[b])))
-            if m > worst[0]:
-                worst = (m, name, a + b)
-            if m > dev_worst[0]:
-                dev_worst = (m, a + b)
-        per_dev.append((dev_worst[0], name, dev_worst[1]))
+        per_dev.append(max((float(np.max(np.abs(v[a] - v[b]))), name, a + b)
+                           for a, b in itertools.combinations('dgsb', 2)))
         sign = 1.0 if kind.endswith('pmos') else -1.0
         fb = np.maximum(sign * (v['d'] - v['b']), sign * (v['s'] - v['b']))
         fwd_all = max(fwd_all, float(np.max(fb)))
         f = float(np.max(fb[late]))
         if f > fwd[0]:
             fwd = (f, name)
-    scan.top = sorted(per_dev, reverse=True)[:5]
-    return worst, fwd, fwd_all
+    top = sorted(per_dev, reverse=True)[:5]
+    return top, fwd, fwd_all
 
 
 def main(argv):
@@ -88,7 +81,8 @@ def main(argv):
         return 2
     try:
         t_from = float(argv[3]) if len(argv) == 4 else None
-        (vmax, dev, pair), (vf, fdev), vfa = scan(argv[1], argv[2], t_from)
+        top, (vf, fdev), vfa = scan(argv[1], argv[2], t_from)
+        vmax, dev, pair = top[0]
     except ValueError:
         print(f'stress_scan: T_FROM is not a number: {argv[3]!r}')
         return 1
@@ -99,7 +93,7 @@ def main(argv):
     print(f'well_fwd_v = {vf:.4f}')
     print(f'well_fwd_all_v = {vfa:.4f}')
     print(f'# worst terminal pair: {dev} {pair}; worst well forward bias: {fdev}')
-    for m, name, pair in scan.top:
+    for m, name, pair in top:
         print(f'# {m:.4f} V {name} {pair}')
     return 0
 

@@ -16,6 +16,9 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   redirection, so `let okp = sg > 0` wrote a file named 0. Fix: `gt` / `lt`.
 - **Bench: `let vh = 0.5*v(vdd)[0]` before any analysis** has no vector to read. Fix:
   `.csparam vh = {vdd/2}`.
+- **Bench: LCLK-to-OUT never measured** (`meas ... when v(out)` out of interval). Cause: each
+  `tran` restarts from the operating point, so OUT did not carry the previous run's decision and
+  did not change. Fix: each run makes two decisions, the first 10 mV of the other sign.
 
 ## ars_shift (block bench blk_shift)
 
