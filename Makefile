@@ -20,26 +20,20 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.ends' $@ || { echo "netlist of $* cut short"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
 
-# ars_cal compiled for d_cosim (Icarus, vvp image loaded by ngspice's ivlng)
+# the calibration logic, and the bench logic that the transistor benches run in d_cosim (Icarus
+# images loaded by ngspice's ivlng): decide (ars_cal + PRBS7), offset_trim (ars_cal + input
+# searches), tcq (ars_cal + one threshold search); ars_cal.vvp checks that the RTL compiles alone
 RTL := rtl/ars_cal.sv
-all: build/rtl/ars_cal.vvp
+BENCH_LOGIC := ars_decide_logic ars_offset_logic ars_tcq_logic
+all: build/rtl/ars_cal.vvp $(BENCH_LOGIC:%=build/rtl/%.vvp)
 build/rtl/ars_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
-
-# bench logic for the decide and offset benches: ars_cal with a PRBS7 data bit
-all: build/rtl/ars_decide_logic.vvp
-build/rtl/ars_decide_logic.vvp: benches/ars_decide_logic.sv $(RTL)
+build/rtl/%.vvp: benches/%.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s ars_decide_logic benches/ars_decide_logic.sv $(RTL)
+	iverilog -g2012 -o $@ -s $* $< $(RTL)
 
-# bench logic for the offset_trim command: ars_cal with the bench's input search
-all: build/rtl/ars_offset_logic.vvp
-build/rtl/ars_offset_logic.vvp: benches/ars_offset_logic.sv $(RTL)
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s ars_offset_logic benches/ars_offset_logic.sv $(RTL)
-
-.PHONY: decide test unit signoff clean
+.PHONY: decide test unit clean
 # the main job: the decide bench at typical, printing its decisions
 decide: all
 	signoff sim signoff/ars.toml decide --corner tt
@@ -64,9 +58,3 @@ all: build/gen/ars_booster.sch build/gen/ars_clkgen.sch
 build/gen/ars_%.sch: cells/gen/tab_%.py cells/gen/mksch.py
 	@mkdir -p build/gen
 	ARS_GEN_OUT=build/gen $(PYTHON) cells/gen/tab_$*.py
-
-# bench logic for the tcq bench: ars_cal, one threshold search, then +/-1 mV about it
-all: build/rtl/ars_tcq_logic.vvp
-build/rtl/ars_tcq_logic.vvp: benches/ars_tcq_logic.sv $(RTL)
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s ars_tcq_logic benches/ars_tcq_logic.sv $(RTL)
