@@ -23,7 +23,9 @@ VSH  vsh 0 {vshift}
 VMSH vsh vshift 0
 IBIAS vdd ibias 5u
 * clock pin: 5 ns period, 50 ps edges, rises at 1 ns + 5 ns k
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+* clock pin driven by a sg13g2_buf_4 (tcq counts from the pin, the buffer's output)
+VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 VST  start 0 pwl(0 0 16n 0 16.05n {vdd})
 * common mode: mid during calibration, then 0.6 V, mid, VDD (jumps at clock rises 16, 32, 48)

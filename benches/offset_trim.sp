@@ -21,7 +21,9 @@ offset_trim: trim search, residual, untrimmed offset, CM shift, DAC range and st
 VDD  vdd 0 {vdd}
 VSH  vshift 0 {vshift}
 IBIAS vdd ibias 5u
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+* clock pin driven by a sg13g2_buf_4 (tcq counts from the pin, the buffer's output)
+VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 * common mode by pass: mid, 0.6 V for pass 1, VDD for pass 2, mid after (jumps between a pass's
 * read and the next pass's guard cycles)

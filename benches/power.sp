@@ -16,7 +16,10 @@ VDD  vdd 0 {vdd}
 VSH  vshift 0 {vshift}
 VIB  vib 0 {vdd}
 IBIAS vib ibias 5u
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+* clock pin driven by a sg13g2_buf_4 on a bench supply of its own (not the macro's power)
+VCK  vck 0 {vdd}
+VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+XBCK clk clk_s vck 0 sg13g2_buf_4
 VALT alt 0 pulse(1 -1 1n 50p 50p 4.95n 10n)
 BP   inp_s 0 v = {vcm_mid} + 2.5m*v(alt)
 BN   inn_s 0 v = {vcm_mid} - 2.5m*v(alt)

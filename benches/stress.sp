@@ -19,7 +19,9 @@ VDD  vdd 0 pwl(0 0 20n {vdd})
 VSH  vshift 0 pwl(0 0 20n {vshift})
 VIB  vib 0 pwl(0 0 20n {vdd})
 IBIAS vib ibias 5u
-VCLK clk 0 pulse(0 {vdd} 31n 50p 50p 2.45n 5n)
+* clock pin driven by a sg13g2_buf_4 (tcq counts from the pin, the buffer's output)
+VCLK clk_s 0 pulse(0 {vdd} 31n 50p 50p 2.45n 5n)
+XBCK clk clk_s vdd 0 sg13g2_buf_4
 VALT alt 0 pulse(1 -1 31n 50p 50p 4.95n 10n)
 * common mode: follows VDD to cycle 8, mid during CAL, 0.6 V in cycles 12-15, VDD after
 BCM  vcm 0 v = (time < 71n) ? v(vdd) : ((time < 91n) ? (0.6 + v(vdd))/2 : ((time < 111n) ? 0.6 : v(vdd)))

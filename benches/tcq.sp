@@ -18,7 +18,9 @@ tcq: CLK pin fall to OUT at 1 mV overdrive, both signs, after calibration
 VDD  vdd 0 {vdd}
 VSH  vshift 0 {vshift}
 IBIAS vdd ibias 5u
-VCLK clk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+* clock pin driven by a sg13g2_buf_4 (tcq counts from the pin, the buffer's output)
+VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 * the search's input DAC (+/-16 mV, 0 V at code 512); once `after` is high the held code plus
 * half a step (the threshold) +/-1 mV

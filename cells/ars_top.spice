@@ -1,10 +1,8 @@
-* ars_top: the AwareRailSlicer macro (hand-written). Digital pins enter and leave through
-* sg13g2_stdcell buffers; bias, clock generator, trim DAC and calibration switch around the core.
+* ars_top: the AwareRailSlicer macro (hand-written). CLK enters the clock generator directly (no
+* stdcell buffer on the clock path, review F1); the other digital pins pass sg13g2_stdcell buffers; bias, clock generator, trim DAC and calibration switch around the core.
 * Ports as in the architecture's cell table. CAL high shorts INP to INN; T5..T0 is the trim code
 * from ars_cal (Tk = 1 steers bit k's current to VOP).
 .subckt ars_top VDD VSS VSHIFT IBIAS INP INN CLK CAL T0 T1 T2 T3 T4 T5 OUT OUTB VALID
-* clock enters through a stdcell buffer (50 ps edges into clkgen)
-xbclk CLKI CLK VDD VSS sg13g2_buf_4
 * CAL and CALB drive the calibration switch's wide gates, which the input steps couple into:
 * the stress bench at ff saw an inv_1 output kicked past its rail (1.47 V d-s), so x4 drive
 xbcal CALI CAL VDD VSS sg13g2_buf_4
@@ -16,7 +14,7 @@ xbt3  TI3 T3 VDD VSS sg13g2_buf_1
 xbt4  TI4 T4 VDD VSS sg13g2_buf_1
 xbt5  TI5 T5 VDD VSS sg13g2_buf_1
 xbias VDD VSS IBIAS PB VR ars_bias
-xclk  VDD VSS CLKI VALIDI TRKB_BST TRK LCLK PRE PREB ars_clkgen
+xclk  VDD VSS CLK VALIDI TRKB_BST TRK LCLK PRE PREB ars_clkgen
 xcal  VDD VSS INP INN CALI CALB ars_caltg
 xdac  VDD VSS PB TI0 TI1 TI2 TI3 TI4 TI5 VOP VON ars_trimdac
 xcore VDD VSS VSHIFT VR INP INN PB TRK TRKB_BST LCLK PRE PREB VOP VON OUTI OUTBI VALIDI ars_core
