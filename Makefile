@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ars_bias ars_clkgen ars_booster ars_shift ars_caltg ars_preamp ars_trimdac ars_latch
+CELLS := ars_bias ars_clkgen ars_booster ars_shiftpair ars_caltg ars_preamp ars_trimdac ars_latch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists
@@ -33,6 +33,15 @@ build/rtl/%.vvp: benches/%.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s $* $< $(RTL)
 
+# the crossings (issue item 7), outside CI: every block bench at every crossing corner of
+# signoff/crossings/ars_crossings.toml; the results are tabled in doc/crossings.md
+CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs ss_1v0 ff_1v0
+BLOCK_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg
+.PHONY: crossings
+crossings: all
+	@set -e; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/ars_crossings.toml $$b --corner $$c; done; done
+
 .PHONY: decide test unit clean
 # the main job: the decide bench at typical, printing its decisions
 decide: all
@@ -58,3 +67,21 @@ all: build/gen/ars_booster.sch build/gen/ars_clkgen.sch
 build/gen/ars_%.sch: cells/gen/tab_%.py cells/gen/mksch.py
 	@mkdir -p build/gen
 	ARS_GEN_OUT=build/gen $(PYTHON) cells/gen/tab_$*.py
+
+# the drawn leaves of ars_core: one Magic Tcl script a leaf, placing the kit's device generators;
+# the preamp's rhigh gets the markers that Magic's GDS lacks (EXTBlock, nSD). PNG views for doc/.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := ars_shiftpair ars_preamp
+.PHONY: layout layout-png
+all: layout
+layout: $(LEAVES:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/rhigh_marks.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+	  || { tail build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail build/layout/$*.log; exit 1; }
+	$(PYTHON) layout/rhigh_marks.py $@
+layout-png: $(LEAVES:%=doc/layout_%.png)
+doc/layout_%.png: build/layout/%.gds layout/png.py
+	$(PYTHON) layout/png.py $< $@

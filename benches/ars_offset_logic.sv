@@ -3,13 +3,15 @@
 // the bench's input DAC (vin_code, 10 bits, 0 V at 512): each trial bit is set at a clock rise,
 // the comparator decides at the fall, the next rise reads dec and clears the bit when dec = 1
 // (input above the offset). The final code is the largest input with dec = 0, so the offset is
-// that input plus half a step. A pass is 2 guard cycles at 0 V and then `nbits` trials (MSB
-// first); its result holds until the next pass. Fixed schedule, in cycles from reset release:
-//   pass 0 at 14: mid CM, trimmed        pass 1 at 26: CM 0.6 V      pass 2 at 38: CM VDD
-//   pass 3 at 50: trim forced to 32 (untrimmed)
-//   pass 4 at 62: trim 0, 8 bits         pass 5 at 72: trim 63, 8 bits (DAC range and step)
-//   calibration starts at 2 and again at 82 (the bench leaves 2 mV on the line then)
-//   pass 6 at 94: mid CM, with the second trim; the schedule ends at 106.
+// that input plus half a step. A pass is one guard cycle at 0 V and then `nbits` trials from
+// bit 9 down; its result holds until the next pass. Fixed schedule, in cycles from reset release:
+//   pass 0 at 14: mid CM, trimmed, 8 bits    pass 1 at 24: CM 0.6 V     pass 2 at 34: CM VDD
+//   pass 3 at 44: trim forced to 32 (untrimmed), 8 bits
+//   pass 4 at 54: trim 0, 6 bits             pass 5 at 62: trim 63, 6 bits (DAC range and step)
+//   calibration starts at 2 and again at 70 (the bench leaves 2 mV on the line then)
+//   pass 6 at 82: mid CM, with the second trim; the schedule ends at 92.
+// held = 1 (the analog side holds a code found at the other temperature end): no calibration,
+// pass 0 at cycle 3 with the held code, then pass 3 (untrimmed) at 13; the schedule ends at 23.
 // wide = 1 in passes 3..5: the analog side then scales the DAC to +/-64 mV, else +/-16 mV. It is
 // registered with vin_code, so a pass's last code keeps its scale after the pass has ended.
 `timescale 1ns/1ps
@@ -17,6 +19,7 @@ module ars_offset_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
+    input  logic       held,
     output logic       cal,
     output logic [5:0] trim,
     output logic       done,
@@ -39,17 +42,21 @@ module ars_offset_logic (
         if (!rst_n)             cyc <= 8'd0;
         else if (cyc != 8'd255) cyc <= cyc + 8'd1;
 
-    assign start = (cyc >= 8'd2 && cyc < 8'd5) || (cyc >= 8'd82 && cyc < 8'd85);
+    assign start = !held && ((cyc >= 8'd2 && cyc < 8'd5) || (cyc >= 8'd70 && cyc < 8'd73));
 
     always_comb begin
-        pass = 3'd7; first = 8'd0; nbits = 4'd10;
-        if      (cyc >= 8'd94)                 begin pass = 3'd6; first = 8'd94; end
-        else if (cyc >= 8'd82)                 begin pass = 3'd7; end
-        else if (cyc >= 8'd72)                 begin pass = 3'd5; first = 8'd72; nbits = 4'd8; end
-        else if (cyc >= 8'd62)                 begin pass = 3'd4; first = 8'd62; nbits = 4'd8; end
-        else if (cyc >= 8'd50)                 begin pass = 3'd3; first = 8'd50; end
-        else if (cyc >= 8'd38)                 begin pass = 3'd2; first = 8'd38; end
-        else if (cyc >= 8'd26)                 begin pass = 3'd1; first = 8'd26; end
+        pass = 3'd7; first = 8'd0; nbits = 4'd8;
+        if (held) begin
+            if      (cyc >= 8'd13)             begin pass = 3'd3; first = 8'd13; end
+            else if (cyc >= 8'd3)              begin pass = 3'd0; first = 8'd3; end
+        end
+        else if (cyc >= 8'd82)                 begin pass = 3'd6; first = 8'd82; end
+        else if (cyc >= 8'd70)                 begin pass = 3'd7; end
+        else if (cyc >= 8'd62)                 begin pass = 3'd5; first = 8'd62; nbits = 4'd6; end
+        else if (cyc >= 8'd54)                 begin pass = 3'd4; first = 8'd54; nbits = 4'd6; end
+        else if (cyc >= 8'd44)                 begin pass = 3'd3; first = 8'd44; end
+        else if (cyc >= 8'd34)                 begin pass = 3'd2; first = 8'd34; end
+        else if (cyc >= 8'd24)                 begin pass = 3'd1; first = 8'd24; end
         else if (cyc >= 8'd14)                 begin pass = 3'd0; first = 8'd14; end
         step   = 4'(cyc - first);
         active = (pass != 3'd7) && (cyc - first) < 8'(nbits + 4'd2);
@@ -66,11 +73,12 @@ module ars_offset_logic (
         if (!rst_n) wide <= 1'b0;
         else        wide <= (pass >= 3'd3 && pass <= 3'd5);
 
-    // bit under trial at step s (s >= 1): 9, 8, ...; an 8-bit pass stops at bit 2
+    // step 0: guard at 0 V; step 1: trial of bit 9; step s >= 2 reads the trial of bit 11 - s
+    // and sets bit 10 - s, until bit 10 - nbits (the last trial) is read at step nbits + 1
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) vin_code <= 10'd512;
         else if (active) begin
-            if (step == 4'd0 || step == 4'd1) vin_code <= 10'd512;   // guard, then trial of bit 9
+            if (step == 4'd0 || step == 4'd1) vin_code <= 10'd512;
             else begin
                 if (dec) vin_code[4'd11 - step] <= 1'b0;
                 if (step != nbits + 4'd1) vin_code[4'd10 - step] <= 1'b1;

@@ -43,6 +43,21 @@ XDAC vdd 0 pb t0 t1 t2 t3 t4 t5 vop von ars_trimdac
 XLP vdd vop vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
 XLN vdd von vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
 
+* replicas of the tail and the pair devices on copies of their terminal voltages: Id, gm and
+* Vdsat read as the devices' own without naming a device inside the leaf, which extraction renumbers
+ERTD rtd 0 vol='v(xpre.cs)'
+ERTG rtg 0 vol='v(pb)'
+ERTS rts 0 vol='v(vdd)'
+XRTAIL rtd rtg rts rts sg13_lv_pmos w=208u l=0.5u ng=52
+ERPD rpd 0 vol='v(von)'
+ERPG rpg 0 vol='v(vgp)'
+ERPS rps 0 vol='v(xpre.cs)'
+XRINP rpd rpg rps rps sg13_lv_pmos w=160u l=0.3u ng=32
+ERND rnd 0 vol='v(vop)'
+ERNG rng 0 vol='v(vgn)'
+ERNS rns 0 vol='v(xpre.cs)'
+XRINN rnd rng rns rns sg13_lv_pmos w=160u l=0.3u ng=32
+
 .control
 set noaskquit
 set adm = 0.8
@@ -58,9 +73,9 @@ let t = (v(vop) + v(von))/2
 set out_cm_v = "$&t"
 let t = -i(vdd)*v(vdd)*1e6
 set power_uw = "$&t"
-let t = -@n.xpre.xmtail.nsg13_lv_pmos[ids]*1e6
+let t = -@n.xrtail.nsg13_lv_pmos[ids]*1e6
 set itail_ua = "$&t"
-let t = @n.xpre.xminp.nsg13_lv_pmos[gm]/@n.xpre.xminp.nsg13_lv_pmos[ids]
+let t = @n.xrinp.nsg13_lv_pmos[gm]/@n.xrinp.nsg13_lv_pmos[ids]
 set gmid_pair = "$&t"
 alter vdif dc=2e-3
 op
@@ -80,7 +95,7 @@ alter vofs dc=$ofs_r5
 op
 let t = $vddv - v(xpre.cs)
 set tail_vsd_v = "$&t"
-let t = @n.xpre.xmtail.nsg13_lv_pmos[vdss]
+let t = @n.xrtail.nsg13_lv_pmos[vdss]
 set tail_vdss_v = "$&t"
 alter vdif dc=2e-3
 op
@@ -94,14 +109,14 @@ alter vdif dc=0
 * ---- R6: gates at VR - 0.8*0.15 ----
 alter vofs dc=-0.12
 op
-let mp = v(xpre.cs) - v(von) - @n.xpre.xminp.nsg13_lv_pmos[vdss]
-let mn = v(xpre.cs) - v(vop) - @n.xpre.xminn.nsg13_lv_pmos[vdss]
+let mp = v(xpre.cs) - v(von) - @n.xrinp.nsg13_lv_pmos[vdss]
+let mn = v(xpre.cs) - v(vop) - @n.xrinn.nsg13_lv_pmos[vdss]
 let t = mp
 if mn < mp
   let t = mn
 end
 set pair_margin_v = "$&t"
-let t = @n.xpre.xminp.nsg13_lv_pmos[vdss]
+let t = @n.xrinp.nsg13_lv_pmos[vdss]
 set pair_vdss_v = "$&t"
 let t = v(xpre.cs) - v(von)
 set pair_vsd_v = "$&t"

@@ -1,8 +1,9 @@
-blk_shift: two ars_shift level shifters on the real preamp and bias, three input common modes
-* One slice = INP and INN shifters + ars_preamp (pair w=160u l=0.3u ng=32 a side, about 0.21 pF a
-* gate) + its own ars_bias (5 uA bench IBIAS from VDD: PB for the 150 uA tail, VR) + latch-input
-* loads + 1 kOhm / 50 fF sources, at common mode vc. Slices xlo/xmid/xhi see the 5 ns clock;
-* xlor/xmidr/xhir track from 5.1 ns on and give the settled ("final") differential and the gains.
+blk_shift: the ars_shiftpair level shifters on the real preamp and bias, three input common modes
+* One slice = ars_shiftpair (INP and INN shifters) + ars_preamp (pair w=160u l=0.3u ng=32 a side,
+* about 0.21 pF a gate) + its own ars_bias (5 uA bench IBIAS from VDD: PB for the 150 uA tail,
+* VR) + latch-input loads + 1 kOhm / 50 fF sources, at common mode vc. Slices xlo/xmid/xhi see
+* the 5 ns clock; xlor/xmidr/xhir track from 5.1 ns on and give the settled ("final")
+* differential and the gains.
 * Input differential (global dp/dn, +/- vd/2): 0 in cycle 0, +5 mV in cycles 1..4 (a run of one
 * sign), 0 in cycle 5. PRE is high for tpre before it falls 250 ps ahead of TRK (R3: 1.0..1.4 ns
 * from VALID to CLK rise; 1.0 ns is the worst case and the default).
@@ -39,8 +40,7 @@ RSP sp inp 1k
 RSN sn inn 1k
 CIP inp 0 50f
 CIN inn 0 50f
-XSP vdd 0 inp vshift vr trk trkb pre preb gp ars_shift
-XSN vdd 0 inn vshift vr trk trkb pre preb gn ars_shift
+XSH vdd 0 inp inn vshift vr trk trkb pre preb gp gn ars_shiftpair
 * the real next stage: bias (PB, VR from its replica) and preamp, each output loaded by the
 * StrongARM input device (sg13_lv_pmos w=8u l=0.3u, gate on the output, rest at VDD)
 IBIAS vdd ibias {ibias_bench}
@@ -58,9 +58,9 @@ XMIDR vdd vshift trkr trkbr prer prebr dp dn slice vc={vmid}
 XHIR  vdd vshift trkr trkbr prer prebr dp dn slice vc={vdd}
 
 .save v(vdd) v(vshift) v(tpv) v(trk) v(trkb) v(pre) v(preb)
-.save v(xlo.inp) v(xlo.inn) v(xlo.gp) v(xlo.gn) v(xlo.xsp.p) v(xlo.xsn.p) v(xlo.xpre.cs) v(xlo.outp) v(xlo.outn) v(xlo.vr)
-.save v(xmid.inp) v(xmid.inn) v(xmid.gp) v(xmid.gn) v(xmid.xsp.p) v(xmid.xsn.p) v(xmid.xpre.cs) v(xmid.outp) v(xmid.outn) v(xmid.vr)
-.save v(xhi.inp) v(xhi.inn) v(xhi.gp) v(xhi.gn) v(xhi.xsp.p) v(xhi.xsn.p) v(xhi.xpre.cs) v(xhi.outp) v(xhi.outn) v(xhi.vr)
+.save v(xlo.inp) v(xlo.inn) v(xlo.gp) v(xlo.gn) v(xlo.xsh.pp) v(xlo.xsh.pn) v(xlo.xpre.cs) v(xlo.outp) v(xlo.outn) v(xlo.vr)
+.save v(xmid.inp) v(xmid.inn) v(xmid.gp) v(xmid.gn) v(xmid.xsh.pp) v(xmid.xsh.pn) v(xmid.xpre.cs) v(xmid.outp) v(xmid.outn) v(xmid.vr)
+.save v(xhi.inp) v(xhi.inn) v(xhi.gp) v(xhi.gn) v(xhi.xsh.pp) v(xhi.xsh.pn) v(xhi.xpre.cs) v(xhi.outp) v(xhi.outn) v(xhi.vr)
 .save v(xlor.inp) v(xlor.inn) v(xlor.gp) v(xlor.gn)
 .save v(xmidr.inp) v(xmidr.inn) v(xmidr.gp) v(xmidr.gn)
 .save v(xhir.inp) v(xhir.inn) v(xhir.gp) v(xhir.gn)
@@ -110,19 +110,19 @@ foreach s lo mid hi
   let hold = 1000 * ((gpb + gnb) - (gpa + gna)) / 2
   * ISI: Cb differential left after precharge (24.75 ns) against the plate's differential at
   * the end of the last of four +5 mV tracks (22.55 ns)
-  meas tran ppt  find v(x{$s}.xsp.p) at=22.55n
-  meas tran pnt  find v(x{$s}.xsn.p) at=22.55n
+  meas tran ppt  find v(x{$s}.xsh.pp) at=22.55n
+  meas tran pnt  find v(x{$s}.xsh.pn) at=22.55n
   meas tran gpe  find v(x{$s}.gp) at=24.75n
   meas tran gne  find v(x{$s}.gn) at=24.75n
-  meas tran ppe  find v(x{$s}.xsp.p) at=24.75n
-  meas tran pne  find v(x{$s}.xsn.p) at=24.75n
+  meas tran ppe  find v(x{$s}.xsh.pp) at=24.75n
+  meas tran pne  find v(x{$s}.xsh.pn) at=24.75n
   let isi = 100 * abs((gpe - ppe) - (gne - pne)) / abs(ppt - pnt)
   * precharge time constant of the Cb differential, (Rpre + Rrst) Cb, from its decay between
   * td1 (0.3 ns after PRE rises) and 24.75 ns
   meas tran gpd  find v(x{$s}.gp) at=$&td1
   meas tran gnq  find v(x{$s}.gn) at=$&td1
-  meas tran ppd  find v(x{$s}.xsp.p) at=$&td1
-  meas tran pnd  find v(x{$s}.xsn.p) at=$&td1
+  meas tran ppd  find v(x{$s}.xsh.pp) at=$&td1
+  meas tran pnd  find v(x{$s}.xsh.pn) at=$&td1
   let tau = 1e9 * tdd / ln(abs((gpd - ppd) - (gnq - pnd)) / abs((gpe - ppe) - (gne - pne)))
   if tau > taumax
     let taumax = tau
@@ -164,14 +164,14 @@ foreach s lo mid hi
   * worst p+ to n-well forward bias: TG pMOS and dummy p+ on P against the IN well,
   * precharge p+ on VSHIFT against the P well, pair drains against the common-source well
   foreach side p n
-    let w = vecmax(v(x{$s}.xs{$side}.p) - v(x{$s}.in{$side}))
+    let w = vecmax(v(x{$s}.xsh.p{$side}) - v(x{$s}.in{$side}))
     if w > wftg
       let wftg = w
     end
     if w > wfmax
       let wfmax = w
     end
-    let w = vecmax(v(vshift) - v(x{$s}.xs{$side}.p))
+    let w = vecmax(v(vshift) - v(x{$s}.xsh.p{$side}))
     if w > wfpre
       let wfpre = w
     end
@@ -186,7 +186,7 @@ foreach s lo mid hi
   * worst terminal-to-terminal voltage over the six shifter devices (each pair once)
   foreach side p n
     let vin = v(x{$s}.in{$side})
-    let vp = v(x{$s}.xs{$side}.p)
+    let vp = v(x{$s}.xsh.p{$side})
     let vg = v(x{$s}.g{$side})
     let z = 0 * vin
     let d = vecmax(abs(vin - v(trk)))

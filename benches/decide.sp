@@ -1,9 +1,9 @@
 decide: AwareRailSlicer decides a PRBS of +/-5 mV at CM 0.6 V, (0.6 V + VDD)/2 and VDD, 200 MS/s
 * The whole macro as transistors (ars_top); ars_cal runs in d_cosim on Icarus and its trim code
 * reaches the DAC through the macro's stdcell input buffers. Calibration first, with an idle line
-* (equal sources) at mid common mode; then 16 cycles at each common mode. The first cycle after
+* (equal sources) at mid common mode; then 10 cycles at each common mode. The first cycle after
 * each common-mode jump is a guard cycle and is not judged (the jump is not a case of the
-* specification); the other 45 decisions are judged: wrong_decisions counts a sign unlike the
+* specification); the other 27 decisions are judged: wrong_decisions counts a sign unlike the
 * input's, an OUT level between 20 % and 80 % of VDD, or VALID low when it is read.
 * Also printed: tail Vsd at the strobe at VIN = VDD (review R5), the pair's Vsd minus a
 * weak-inversion Vdsat of 4 kT/q at VIN = 0.6 V (R6), and the largest fraction of the previous
@@ -28,8 +28,8 @@ VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 VST  start 0 pwl(0 0 16n 0 16.05n {vdd})
-* common mode: mid during calibration, then 0.6 V, mid, VDD (jumps at clock rises 16, 32, 48)
-VCM  vcm 0 pwl(0 {vcm_mid} 81n {vcm_mid} 81.05n 0.6 161n 0.6 161.05n {vcm_mid} 241n {vcm_mid} 241.05n {vdd})
+* common mode: mid during calibration, then 0.6 V, mid, VDD (jumps at clock rises 16, 26, 36)
+VCM  vcm 0 pwl(0 {vcm_mid} 81n {vcm_mid} 81.05n 0.6 131n 0.6 131.05n {vcm_mid} 181n {vcm_mid} 181.05n {vdd})
 * line sources: +/-2.5 mV each side from the PRBS bit once the search is done; idle before
 BP   inp_s 0 v = v(vcm) + 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
 BN   inn_s 0 v = v(vcm) - 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
@@ -41,7 +41,7 @@ CSN  inn 0 50f
 BTK  tk 0 v = temper + 273.15
 * differences the control section reads (its meas takes no v(a,b))
 BVD  vdiff 0 v = v(inp) - v(inn)
-BVPL vplate 0 v = v(xtop.xcore.xshp.p) - v(xtop.xcore.xshn.p)
+BVPL vplate 0 v = v(xtop.xcore.xsh.pp) - v(xtop.xcore.xsh.pn)
 XTOP vdd 0 vshift ibias inp inn clk cal_a t0_a t1_a t2_a t3_a t4_a t5_a out outb valid ars_top
 * load on the outputs: a stdcell input each
 XLO  out_l out vdd 0 sg13g2_buf_1
@@ -57,10 +57,13 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t
 .options method=gear reltol=1e-4
 .save v(clk) v(inp) v(inn) v(vdiff) v(vplate) v(xtop.pre) v(xtop.preb) v(xtop.validi) v(out) v(valid) v(cal_a) v(done_a) v(t5_a) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a)
 + v(xtop.xcore.vgp) v(xtop.xcore.vgn) v(xtop.lclk) v(xtop.pb) v(tk)
-+ v(xtop.xcore.xshp.p) v(xtop.xcore.xshn.p) v(xtop.xcore.xpre.cs) v(xtop.vop) v(xtop.von)
++ v(xtop.xcore.xsh.pp) v(xtop.xcore.xsh.pn) v(xtop.xcore.xpre.cs) v(xtop.vop) v(xtop.von)
 + i(vdd) i(vmsh)
 .control
-tran 5p 321n
+* reltol 1e-3, 50 ps step limit: at tt the code, decisions, Vsd figures and isi_pct (0.013 against
+* 0.011 %) agreed with reltol 1e-4 and 5 ps, in 0.4 of the time (doc/failures.md, CI time)
+option reltol=1e-3
+tran 50p 231n
 * the code the search left, read in the idle cycle before the PRBS starts
 meas tran c5 find v(t5_a) at=80n
 meas tran c4 find v(t4_a) at=80n
@@ -73,7 +76,7 @@ let code = (32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0)/vdd_c
 let wrong = 0
 let judged = 0
 if dn lt vh
-  let wrong = 45
+  let wrong = 27
   echo "search not done before the PRBS"
 end
 meas tran tkel find v(tk) at=1n
@@ -82,10 +85,10 @@ let tail_vsd = 9
 let pair_vsd = 9
 let isi = 0
 let k = 16
-while k lt 64
+while k lt 46
   if k ne 16
-   if k ne 32
-    if k ne 48
+   if k ne 26
+    if k ne 36
       let tin = 1n + 5n*k + 2.3n
       let tout = 1n + 5n*(k+1) - 0.1n
       meas tran vd find v(vdiff) at=$&tin
@@ -102,11 +105,11 @@ while k lt 64
       meas tran vcs find v(xtop.xcore.xpre.cs) at=$&tst
       meas tran vop find v(xtop.vop) at=$&tst
       meas tran von find v(xtop.von) at=$&tst
-      if k gt 48
+      if k gt 36
         let x = vdd_c - vcs
         let tail_vsd = (tail_vsd + x - abs(tail_vsd - x))/2
       end
-      if k lt 32
+      if k lt 26
         let x = vcs - (vop + von + abs(vop - von))/2
         let pair_vsd = (pair_vsd + x - abs(pair_vsd - x))/2
       end

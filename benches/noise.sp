@@ -1,7 +1,7 @@
 noise: preamp input-referred noise at the pins in the track phase, an estimate from .noise (R9)
 * ESTIMATE: ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * clocked front end is frozen in its track phase and analysed small-signal:
-*   pins -> 1 kOhm + 50 fF -> ars_shift (TG on, Cb hung from IN) -> G -> ars_preamp -> VOP, VON,
+*   pins -> 1 kOhm + 50 fF -> ars_shiftpair (TG on, Cb hung from IN) -> G -> ars_preamp -> VOP, VON,
 *   each output loaded by ars_trimdac (mid code) and ars_latch held in reset (LCLK high), as in track.
 * vn_mv_rms = output noise of VOP - VON integrated 1 kHz to 10 GHz / low-frequency (a_DM * A),
 *   both from this deck (the gain from .ac at 1 MHz, pins to VOP - VON).
@@ -37,8 +37,7 @@ RSP sp inp 1k noisy=0
 RSN sn inn 1k noisy=0
 CIP inp 0 50f
 CIN inn 0 50f
-XSP vdd 0 inp vshift vr trk trkb pre preb gp ars_shift
-XSN vdd 0 inn vshift vr trk trkb pre preb gn ars_shift
+XSH vdd 0 inp inn vshift vr trk trkb pre preb gp gn ars_shiftpair
 
 * DC feed for the floating gates: G held at VR + a_CM (VCM - VSHIFT) through 1e9 H. It stands
 * for the charge the precharge left on the gate: it sets the level exactly whatever the gate and

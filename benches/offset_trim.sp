@@ -2,8 +2,9 @@ offset_trim: trim search, residual, untrimmed offset, CM shift, DAC range and st
 * Not run alone: scripts/offset_trim.py puts signoff's header and cells in front of it (one
 * mismatch sample a run) and sets the parameters below. The whole macro as transistors; the
 * logic in d_cosim is ars_cal with the bench's input search (benches/ars_offset_logic.sv).
-* held = 1: the T pins take the fixed code `code` (from an earlier run at the other temperature
-* end) instead of the logic's trim; short = 1: only pass 0 is run (held, and the 1.0 V stretch).
+* held = 1: no search; the T pins take the fixed code `code` (found by an earlier run at the other
+* temperature end) for pass 0, and the logic's 32 for the untrimmed pass 3 that follows;
+* short = 1: only pass 0 (the 1.0 V stretch).
 * Pass p's result is read 2.5 ns after the clock rise that resolves its last bit.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
@@ -27,9 +28,9 @@ XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 * common mode by pass: mid, 0.6 V for pass 1, VDD for pass 2, mid after (jumps between a pass's
 * read and the next pass's guard cycles)
-VCM  vcm 0 pwl(0 {vcm_mid} 143.6n {vcm_mid} 143.7n 0.6 203.6n 0.6 203.7n {vdd} 263.6n {vdd} 263.7n {vcm_mid})
+VCM  vcm 0 pwl(0 {vcm_mid} 133.6n {vcm_mid} 133.7n 0.6 183.6n 0.6 183.7n {vdd} 233.6n {vdd} 233.7n {vcm_mid})
 * 2 mV left on the line during the second calibration (after pass 5's read until pass 6)
-VLIV live 0 pwl(0 0 423.8n 0 423.9n 2m 481n 2m 481.1n 0)
+VLIV live 0 pwl(0 0 363.8n 0 363.9n 2m 421n 2m 421.1n 0)
 * input DAC of the search: +/-16 mV (or +/-64 mV with wide) for codes 0..1023, 0 V at 512
 BDAC vdac 0 v = (1 + 3*v(wide_a)/{vdd})*16m*((v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64
 + + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0))/{vdd} - 512)/512
@@ -39,21 +40,23 @@ RSP  inp_s inp 1k
 RSN  inn_s inn 1k
 CSP  inp 0 50f
 CSN  inn 0 50f
-* trim pins: the logic's code, or the held code
-BT5  t5 0 v = {held} ? {vdd}*floor({code}/32 - 2*floor({code}/64)) : v(t5_a)
-BT4  t4 0 v = {held} ? {vdd}*floor({code}/16 - 2*floor({code}/32)) : v(t4_a)
-BT3  t3 0 v = {held} ? {vdd}*floor({code}/8 - 2*floor({code}/16)) : v(t3_a)
-BT2  t2 0 v = {held} ? {vdd}*floor({code}/4 - 2*floor({code}/8)) : v(t2_a)
-BT1  t1 0 v = {held} ? {vdd}*floor({code}/2 - 2*floor({code}/4)) : v(t1_a)
-BT0  t0 0 v = {held} ? {vdd}*floor({code} - 2*floor({code}/2)) : v(t0_a)
+* trim pins: the logic's code, or the held code (but the logic's 32 in the untrimmed pass)
+BT5  t5 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code}/32 - 2*floor({code}/64)) : v(t5_a)
+BT4  t4 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code}/16 - 2*floor({code}/32)) : v(t4_a)
+BT3  t3 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code}/8 - 2*floor({code}/16)) : v(t3_a)
+BT2  t2 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code}/4 - 2*floor({code}/8)) : v(t2_a)
+BT1  t1 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code}/2 - 2*floor({code}/4)) : v(t1_a)
+BT0  t0 0 v = ({held} && v(wide_a) < {vdd/2}) ? {vdd}*floor({code} - 2*floor({code}/2)) : v(t0_a)
 BCL  calp 0 v = {held} ? 0 : v(cal_a)
 XTOP vdd 0 vshift ibias inp inn clk calp t0 t1 t2 t3 t4 t5 out outb valid ars_top
 XLO  out_l out vdd 0 sg13g2_buf_1
 XLB  outb_l outb vdd 0 sg13g2_buf_1
 XLV  valid_l valid vdd 0 sg13g2_buf_1
-AADC [clk rst_n out] [clk_d rst_d dec_d] adcb
+* held mode for the logic: no calibration, pass 0 alone
+VHLD hld 0 {held*vdd}
+AADC [clk rst_n out hld] [clk_d rst_d dec_d held_d] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-ALOG [clk_d rst_d dec_d] [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d
+ALOG [clk_d rst_d dec_d held_d] [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d
 + c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ars_offset_logic.vvp"]
 ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
@@ -61,31 +64,47 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d c9_d c8_d c7_d c6_d c5_d
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .save v(vdac) v(done_a) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(wide_a) v(out)
 .control
-if shortc eq 1
-  tran 5p 145n
+* reltol 1e-3 and a 50 ps print step (the step limit): the short run at tt 1.0 V found the same
+* trim code and pass 0 as with reltol 1e-4 and 5 ps, in 0.47 of the time (doc/failures.md, CI time)
+option reltol=1e-3
+if heldc eq 1
+  tran 50p 130n
 else
-  tran 5p 545n
+  if shortc eq 1
+    tran 50p 135n
+  else
+    tran 50p 475n
+  end
 end
-* the read times of passes 0..6, and their steps (passes 4 and 5 resolve 8 bits: 4 codes)
+* the read times of passes 0..6 (pass 0 at 78.5 ns when held), and their steps in codes:
+* 8-bit passes resolve 4 codes, the 6-bit passes 4 and 5 16
 let tread = vector(7)
-let tread[0] = 143.5n
-let tread[1] = 203.5n
-let tread[2] = 263.5n
-let tread[3] = 323.5n
-let tread[4] = 373.5n
-let tread[5] = 423.5n
-let tread[6] = 543.5n
+let tread[0] = 133.5n - 55n*heldc
+let tread[1] = 183.5n
+let tread[2] = 233.5n
+let tread[3] = 283.5n - 155n*heldc
+let tread[4] = 323.5n
+let tread[5] = 363.5n
+let tread[6] = 473.5n
 let ncode = vector(7)
-let ncode = ncode*0 + 1
-let ncode[4] = 4
-let ncode[5] = 4
+let ncode = ncode*0 + 4
+let ncode[4] = 16
+let ncode[5] = 16
 let offsv = vector(7)
 let p = 0
 let plast = 6
 if shortc eq 1
   let plast = 0
 end
+if heldc eq 1
+  let plast = 3
+end
 while p le plast
+  if heldc eq 1
+    if p eq 1
+      let p = 3
+    end
+  end
   let tr = tread[p]
   meas tran vx find v(vdac) at=$&tr
   meas tran wx find v(wide_a) at=$&tr
@@ -101,6 +120,9 @@ let o4 = offsv[4]
 let o5 = offsv[5]
 let o6 = offsv[6]
 echo "pass0_mv = $&o0"
+if heldc eq 1
+  echo "pass3_mv = $&o3"
+end
 if shortc eq 0
   echo "pass1_mv = $&o1"
   echo "pass2_mv = $&o2"
@@ -109,16 +131,18 @@ if shortc eq 0
   echo "pass5_mv = $&o5"
   echo "pass6_mv = $&o6"
 end
-meas tran k5 find v(t5) at=140n
-meas tran k4 find v(t4) at=140n
-meas tran k3 find v(t3) at=140n
-meas tran k2 find v(t2) at=140n
-meas tran k1 find v(t1) at=140n
-meas tran k0 find v(t0) at=140n
-meas tran dn find v(done_a) at=140n
-let code = (32*(k5 gt vh) + 16*(k4 gt vh) + 8*(k3 gt vh) + 4*(k2 gt vh) + 2*(k1 gt vh) + (k0 gt vh))
-let dn = dn gt vh
-echo "search_done = $&dn"
-echo "trim_code = $&code"
+if heldc eq 0
+  meas tran k5 find v(t5) at=130n
+  meas tran k4 find v(t4) at=130n
+  meas tran k3 find v(t3) at=130n
+  meas tran k2 find v(t2) at=130n
+  meas tran k1 find v(t1) at=130n
+  meas tran k0 find v(t0) at=130n
+  meas tran dn find v(done_a) at=130n
+  let code = (32*(k5 gt vh) + 16*(k4 gt vh) + 8*(k3 gt vh) + 4*(k2 gt vh) + 2*(k1 gt vh) + (k0 gt vh))
+  let dn = dn gt vh
+  echo "search_done = $&dn"
+  echo "trim_code = $&code"
+end
 .endc
 .end

@@ -107,49 +107,49 @@ C {lab_pin.sym} 1220 130 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l60 lab=VSS}
 T {output inverters, equal on both sides so OA and OB carry the same load; SA, SB are high in reset} 1000 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MQP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 1580 -300 0 0 {name=l62 lab=SB}
-C {lab_pin.sym} 1620 -270 0 0 {name=l63 lab=OUT}
-C {lab_pin.sym} 1620 -300 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MQP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 1780 -300 0 0 {name=l66 lab=OUTB}
-C {lab_pin.sym} 1820 -270 0 0 {name=l67 lab=OUT}
-C {lab_pin.sym} 1820 -300 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MQN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -130 0 0 {name=l69 lab=OUT}
-C {lab_pin.sym} 1580 -100 0 0 {name=l70 lab=SB}
-C {lab_pin.sym} 1620 -70 0 0 {name=l71 lab=NQ}
-C {lab_pin.sym} 1620 -100 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MQN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 0 {name=l73 lab=NQ}
-C {lab_pin.sym} 1580 100 0 0 {name=l74 lab=OUTB}
-C {lab_pin.sym} 1620 130 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 1620 100 0 0 {name=l76 lab=VSS}
-T {NAND SR: OUT = NAND(SB, OUTB); holds through reset (SA = SB = 1); 1u devices drive the output buffers} 1600 -400 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MQBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -330 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1980 -300 0 0 {name=l78 lab=SA}
-C {lab_pin.sym} 2020 -270 0 0 {name=l79 lab=OUTB}
-C {lab_pin.sym} 2020 -300 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MQBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -330 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 2180 -300 0 0 {name=l82 lab=OUT}
-C {lab_pin.sym} 2220 -270 0 0 {name=l83 lab=OUTB}
-C {lab_pin.sym} 2220 -300 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MQBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -130 0 0 {name=l85 lab=OUTB}
-C {lab_pin.sym} 1980 -100 0 0 {name=l86 lab=SA}
-C {lab_pin.sym} 2020 -70 0 0 {name=l87 lab=NQB}
-C {lab_pin.sym} 2020 -100 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MQBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 70 0 0 {name=l89 lab=NQB}
-C {lab_pin.sym} 1980 100 0 0 {name=l90 lab=OUT}
-C {lab_pin.sym} 2020 130 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 2020 100 0 0 {name=l92 lab=VSS}
-T {NAND SR, other half: OUTB = NAND(SA, OUT)} 2000 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 0 {name=l1000 lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l1001 lab=SB}
+C {lab_pin.sym} 1620 -270 0 0 {name=l1002 lab=OUT}
+C {lab_pin.sym} 1620 -300 0 0 {name=l1003 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 0 {name=l1004 lab=OUT}
+C {lab_pin.sym} 1580 -100 0 0 {name=l1005 lab=OA}
+C {lab_pin.sym} 1620 -70 0 0 {name=l1006 lab=VSS}
+C {lab_pin.sym} 1620 -100 0 0 {name=l1007 lab=VSS}
+T {OUT stage: up on SB falling (OB won), down on OA rising (OA won): both edges one gate after the decision; min L nMOS has the highest Vth, so the common-mode rise of OA and OB before they split barely turns it on} 1600 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MOBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l1008 lab=VDD}
+C {lab_pin.sym} 1980 -300 0 0 {name=l1009 lab=SA}
+C {lab_pin.sym} 2020 -270 0 0 {name=l1010 lab=OUTB}
+C {lab_pin.sym} 2020 -300 0 0 {name=l1011 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MOBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -130 0 0 {name=l1012 lab=OUTB}
+C {lab_pin.sym} 1980 -100 0 0 {name=l1013 lab=OB}
+C {lab_pin.sym} 2020 -70 0 0 {name=l1014 lab=VSS}
+C {lab_pin.sym} 2020 -100 0 0 {name=l1015 lab=VSS}
+T {OUTB stage, the mirror: OA and OB carry the same load} 2000 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MKP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l1016 lab=VDD}
+C {lab_pin.sym} 1580 100 0 0 {name=l1017 lab=OUTB}
+C {lab_pin.sym} 1620 130 0 0 {name=l1018 lab=OUT}
+C {lab_pin.sym} 1620 100 0 0 {name=l1019 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MKN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l1020 lab=OUT}
+C {lab_pin.sym} 1580 300 0 0 {name=l1021 lab=OUTB}
+C {lab_pin.sym} 1620 330 0 0 {name=l1022 lab=VSS}
+C {lab_pin.sym} 1620 300 0 0 {name=l1023 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MKBP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l1024 lab=VDD}
+C {lab_pin.sym} 1980 100 0 0 {name=l1025 lab=OUT}
+C {lab_pin.sym} 2020 130 0 0 {name=l1026 lab=OUTB}
+C {lab_pin.sym} 2020 100 0 0 {name=l1027 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MKBN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l1028 lab=OUTB}
+C {lab_pin.sym} 1980 300 0 0 {name=l1029 lab=OUT}
+C {lab_pin.sym} 2020 330 0 0 {name=l1030 lab=VSS}
+C {lab_pin.sym} 2020 300 0 0 {name=l1031 lab=VSS}
+T {keeper: weak cross-coupled inverters hold OUT and OUTB through reset (OA = OB = 0, SA = SB = 1: all drivers off)} 1600 380 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MVP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 0 {name=l93 lab=VDD}
@@ -180,16 +180,6 @@ C {capa.sym} 1000 300 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1000 270 0 0 {name=l111 lab=OB}
 C {lab_pin.sym} 1000 330 0 0 {name=l112 lab=VSS}
 T {wire-load estimates on the regeneration nodes} 800 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MCQ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1580 300 0 0 {name=l114 lab=NQ}
-C {lab_pin.sym} 1620 330 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 1620 300 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MCQB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1980 300 0 0 {name=l118 lab=NQB}
-C {lab_pin.sym} 2020 330 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 2020 300 0 0 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MCV l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2380 300 0 0 {name=l122 lab=NV}

@@ -58,11 +58,3 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CBLN model=cap_cmim w=8u l=8u m=1 sp
 T {band-limit, VON: same as CBLP} 940 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l23 lab=VON}
 C {lab_pin.sym} 1000 30 0 0 {name=l24 lab=VSS}
-C {capa.sym} 700 200 0 0 {name=CWP value=10f m=1}
-T {wire-load estimate, VOP to latch and DAC} 640 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 170 0 0 {name=l25 lab=VOP}
-C {lab_pin.sym} 700 230 0 0 {name=l26 lab=VSS}
-C {capa.sym} 1000 200 0 0 {name=CWN value=10f m=1}
-T {wire-load estimate, VON to latch and DAC} 940 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 170 0 0 {name=l27 lab=VON}
-C {lab_pin.sym} 1000 230 0 0 {name=l28 lab=VSS}

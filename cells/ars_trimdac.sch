@@ -42,46 +42,46 @@ C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=GB}
 C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {dV resistor about 6 kOhm: 3 uA x R1 = 18 mV sets the DAC range (about +/-27 mV at the pins); rppd for its low tempco (170 ppm/K); small dV keeps the pair's tanh compression under 4 % cold} 540 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {dV resistor about 2 kOhm: 3 uA x R1 = 6 mV sets the DAC range (about +/-23 mV at the pins, step 0.73 mV, F4; the mirrors add about 7 uA of the total that dV does not set); rppd for its low tempco (170 ppm/K); small dV keeps the pair's tanh compression under 4 % cold} 540 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -430 0 0 {name=l17 lab=GB}
 C {lab_pin.sym} 600 -370 0 0 {name=l18 lab=GA}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R2 w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {replica gate level about 77 kOhm: lifts GA to about 0.23 V (the main pair's gates sit near VR + signal); rppd so it stays put over corners} 540 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -230 0 0 {name=l39 lab=GA}
 C {lab_pin.sym} 600 -170 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MN2 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode for I2 (about 2.3 uA); L=6u: at 2 uA the nMOS current still moves with Vds (DIBL), long L holds the copies to 1 %} 140 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode for I2 (about 2.3 uA); L=2u: long enough that the copies hold to a few % against Vds (DIBL), short enough that DA and DB settle within 35 ns of the supply ramp (F3)} 140 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l19 lab=DB}
 C {lab_pin.sym} 180 -200 0 0 {name=l20 lab=DB}
 C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 220 -200 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=MN5 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=MN5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {1:1 copy of I2 taken out of DA, so DA keeps I1 - I2} -560 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -230 0 0 {name=l23 lab=DA}
 C {lab_pin.sym} -520 -200 0 0 {name=l24 lab=DB}
 C {lab_pin.sym} -480 -170 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} -480 -200 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MN1 l=6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MN1 l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {diode for the difference I1 - I2 = gm_rep dV (about 1 uA); w=0.8u puts it at MN2's density so DA sits at DB and MN5 copies I2 at equal Vds} -260 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -230 0 0 {name=l27 lab=DA}
 C {lab_pin.sym} -220 -200 0 0 {name=l28 lab=DA}
 C {lab_pin.sym} -180 -170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} -180 -200 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MN6 l=6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1:1 copy of MN1 (same w, l) into the DAC reference diode; L=6u since its Vds (0.6 V) is twice MN1's} 840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MN6 l=2u w=3.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4:1 copy of MN1 into the DAC reference diode: 4 uA pulls PD from VDD within 35 ns of the ramp (F3)} 840 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -230 0 0 {name=l31 lab=PD}
 C {lab_pin.sym} 880 -200 0 0 {name=l32 lab=DA}
 C {lab_pin.sym} 920 -170 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 920 -200 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP3 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {DAC reference diode, two units: Iu = gm_rep dV / 2} 840 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP3 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DAC reference diode, eight units: Iu = 4 gm_rep dV / 8} 840 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -430 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 880 -400 0 0 {name=l36 lab=PD}
 C {lab_pin.sym} 920 -370 0 0 {name=l37 lab=PD}
 C {lab_pin.sym} 920 -400 0 0 {name=l38 lab=VDD}
-T {---- bits: unit sources 2^k x (w=1u l=4u): moderate inversion for about 1 % unit matching, Vsd >= 0.4 V everywhere so no cascode; pMOS steering pair on VDD wells, gate TkB steers to VOP, TkD to VON; two inverters give TkB and a matched TkD} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {---- bits: unit sources 2^k x (w=1u l=0.5u): 71 unit gates on PD; L=0.5u keeps PD near 0.3 pF so the bias settles before the search (F3), at about 8 % unit matching (0.5 LSB at the MSB); Vsd >= 0.4 V everywhere so no cascode; pMOS steering pair on VDD wells, gate TkB steers to VOP, TkD to VON; two inverters give TkB and a matched TkD} 0 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 0 source: 1 unit} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=PD}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 170 520 0 0 {name=l125 lab=T0D}
 C {lab_pin.sym} 130 550 0 0 {name=l126 lab=T0B}
 C {lab_pin.sym} 170 580 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 170 550 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MU1 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MU1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 1 source: 2 units} 540 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l202 lab=PD}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 770 520 0 0 {name=l225 lab=T1D}
 C {lab_pin.sym} 730 550 0 0 {name=l226 lab=T1B}
 C {lab_pin.sym} 770 580 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 770 550 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MU2 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MU2 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 2 source: 4 units} 1140 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l302 lab=PD}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1370 520 0 0 {name=l325 lab=T2D}
 C {lab_pin.sym} 1330 550 0 0 {name=l326 lab=T2B}
 C {lab_pin.sym} 1370 580 0 0 {name=l327 lab=VSS}
 C {lab_pin.sym} 1370 550 0 0 {name=l328 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MU3 l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MU3 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 3 source: 8 units} 1740 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 0 {name=l401 lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l402 lab=PD}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1970 520 0 0 {name=l425 lab=T3D}
 C {lab_pin.sym} 1930 550 0 0 {name=l426 lab=T3B}
 C {lab_pin.sym} 1970 580 0 0 {name=l427 lab=VSS}
 C {lab_pin.sym} 1970 550 0 0 {name=l428 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MU4 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MU4 l=0.5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 4 source: 16 units} 2340 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -30 0 0 {name=l501 lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l502 lab=PD}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 2570 520 0 0 {name=l525 lab=T4D}
 C {lab_pin.sym} 2530 550 0 0 {name=l526 lab=T4B}
 C {lab_pin.sym} 2570 580 0 0 {name=l527 lab=VSS}
 C {lab_pin.sym} 2570 550 0 0 {name=l528 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MU5 l=4u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MU5 l=0.5u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 5 (MSB) source: 32 units} 2940 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 -30 0 0 {name=l601 lab=VDD}
 C {lab_pin.sym} 2980 0 0 0 {name=l602 lab=PD}

@@ -6,11 +6,13 @@ seed of the sample) and cells ($SIGNOFF_NETLIST) in front of benches/offset_trim
      pass 0 mid CM, 1 CM 0.6 V, 2 CM VDD (trimmed), 3 trim forced to 32 (untrimmed),
      4 trim 0 and 5 trim 63 (DAC range and step at the pins), 6 after a second search with
      2 mV left on the line during CAL (review R7);
-  2. the code from 1 held at the other temperature end (-40 C <-> 105 C; 105 C from 27 C),
-     pass 0 only (second review, case 1);
+  2. the code from 1 held at the other temperature end (-40 C <-> 105 C; 105 C from 27 C):
+     pass 0 with that code, then pass 3 (untrimmed), same seed (second review, case 1);
   3. the CAL switch's resistance at mid common mode from an operating point (review R7).
 Prints, as "name = number": residual_mv, untrimmed_mv, cm_shift_mv, dac_range_mv, dac_step_mv,
-residual_live_mv, residual_held_mv, held_temp_c, trim_code, cal_r_ohm. Below 1.05 V (the 1.0 V
+residual_live_mv, residual_held_mv, held_temp_c, trim_code, cal_r_ohm, and the split of the held
+residual: untrimmed_other_mv (untrimmed offset at the other end), dac_corr_mv and
+dac_corr_other_mv (what the code takes off: untrimmed minus trimmed, at each end). Below 1.05 V (the 1.0 V
 stretch rows, which judge the residual alone) only run 1's pass 0 is made and residual_mv and
 trim_code are printed. Exits 1 when a
 simulation fails, a figure is missing or garbled, or the search did not finish.
@@ -78,6 +80,9 @@ def derive(main, held, cal):
         'dac_step_mv': span / 63,
         'residual_live_mv': abs(main['pass6_mv']),
         'residual_held_mv': abs(held['pass0_mv']),
+        'untrimmed_other_mv': held['pass3_mv'],
+        'dac_corr_mv': main['pass3_mv'] - main['pass0_mv'],
+        'dac_corr_other_mv': held['pass3_mv'] - held['pass0_mv'],
         'trim_code': main['trim_code'],
         'cal_r_ohm': cal['cal_r_ohm'],
     }
@@ -159,7 +164,7 @@ def main():
         t_held = other_end(float(env['SIGNOFF_TEMP']))
         held_body = set_params(body, 1, code, 1)
         held_f = run(work, 'held', deck(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], held_body, t_held),
-                     ('pass0_mv',))
+                     ('pass0_mv', 'pass3_mv'))
         cal_f = run(work, 'calsw', deck(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], CAL_DECK),
                     ('cal_r_ohm',))
         out = derive(main_f, held_f, cal_f)

@@ -2,9 +2,10 @@
 
 Reads the expanded netlist that ngspice's `listing e` wrote and the transient raw file, and
 prints, as figures, max_terminal_v (largest |V(a) - V(b)| over all terminal pairs d g s b of
-every sg13_lv device and every time point) and well_fwd_v (largest forward bias of a p+ source
-or drain over its n-well, or of the p-substrate / p-well over an n+ source or drain). The worst
-device is printed as a comment. With T_FROM (seconds), well_fwd_v is taken from T_FROM on
+every sg13_lv device and every time point) and the junctions' forward bias: pplus_over_nwell_v
+(largest rise of a pMOS p+ source or drain over its n-well), nplus_below_sub_v (largest fall of an
+nMOS n+ source or drain below its p-substrate or p-well) and well_fwd_v, the larger of the two.
+The worst devices are printed as comments. With T_FROM (seconds), well_fwd_v is taken from T_FROM on
 (after power-up) and well_fwd_all_v over the whole run. A device whose node is missing from the
 raw file, an empty device list, no time point after T_FROM or an unreadable file ends with exit
 status 1: nothing is read as zero.
@@ -56,7 +57,7 @@ def scan(listing, raw, t_from=None):
         if not late.any():
             raise RawError(f'no time point after {t_from:g} s')
     per_dev = []               # (largest |V(a) - V(b)|, device, pair) of each device
-    fwd = (-9.0, '')
+    fwd = {'p': (-9.0, ''), 'n': (-9.0, '')}    # worst late forward bias and device, by kind
     fwd_all = -9.0
     for name, kind, nodes in devices(listing):
         v = {}
@@ -69,8 +70,9 @@ def scan(listing, raw, t_from=None):
         fb = np.maximum(sign * (v['d'] - v['b']), sign * (v['s'] - v['b']))
         fwd_all = max(fwd_all, float(np.max(fb)))
         f = float(np.max(fb[late]))
-        if f > fwd[0]:
-            fwd = (f, name)
+        k = 'p' if kind.endswith('pmos') else 'n'
+        if f > fwd[k][0]:
+            fwd[k] = (f, name)
     top = sorted(per_dev, reverse=True)[:5]
     return top, fwd, fwd_all
 
@@ -81,8 +83,9 @@ def main(argv):
         return 2
     try:
         t_from = float(argv[3]) if len(argv) == 4 else None
-        top, (vf, fdev), vfa = scan(argv[1], argv[2], t_from)
+        top, fwd, vfa = scan(argv[1], argv[2], t_from)
         vmax, dev, pair = top[0]
+        vf, fdev = max(fwd.values())
     except ValueError:
         print(f'stress_scan: T_FROM is not a number: {argv[3]!r}')
         return 1
@@ -90,9 +93,12 @@ def main(argv):
         print(f'stress_scan: {e}')
         return 1
     print(f'max_terminal_v = {vmax:.4f}')
+    print(f'pplus_over_nwell_v = {fwd["p"][0]:.4f}')
+    print(f'nplus_below_sub_v = {fwd["n"][0]:.4f}')
     print(f'well_fwd_v = {vf:.4f}')
     print(f'well_fwd_all_v = {vfa:.4f}')
-    print(f'# worst terminal pair: {dev} {pair}; worst well forward bias: {fdev}')
+    print(f'# worst terminal pair: {dev} {pair}; worst p+ over n-well: {fwd["p"][1]}; '
+          f'worst n+ below substrate: {fwd["n"][1]}')
     for m, name, pair in top:
         print(f'# {m:.4f} V {name} {pair}')
     return 0

@@ -39,6 +39,18 @@ class StressScan(unittest.TestCase):
         self.assertAlmostEqual(f['well_fwd_v'], 0.1, places=3)
         self.assertIn('x1.xp1', out)
 
+    def test_junctions_apart(self):
+        # xn1's drain c falls 0.35 V below its body at 1 ns; xp1's p+ rises 0.1 V over its well at 2 ns
+        for listing in ('stress_listing_pn.txt', 'stress_listing_np.txt'):
+            rc, f, out = run('stress_scan.py', case(listing), case('stress_nplus_below.rawtxt'))
+            self.assertEqual(rc, 0, out)
+            self.assertAlmostEqual(f['nplus_below_sub_v'], 0.35, places=3)
+            self.assertAlmostEqual(f['pplus_over_nwell_v'], 0.1, places=3)
+            self.assertAlmostEqual(f['well_fwd_v'], 0.35, places=3)
+            self.assertAlmostEqual(f['max_terminal_v'], 1.55, places=3)   # c - w of xp1 at 1 ns
+        rc, f, out = run('stress_scan.py', case('stress_listing_pn.txt'), case('stress_two_devices.rawtxt'))
+        self.assertAlmostEqual(f['nplus_below_sub_v'], 0.0, places=3)     # xn1's source sits on its body
+
     def test_binary_raw_from_ngspice(self):
         # ngspice writes the binary raw of a deck with a known worst pair: a - b = 1.5 V at 1 ns
         import tempfile
@@ -108,7 +120,7 @@ class OffsetTrim(unittest.TestCase):
 
     def derive(self, log):
         main = offset_trim.figures(log, self.WANT)
-        return offset_trim.derive(main, {'pass0_mv': -0.7}, {'cal_r_ohm': 222.0})
+        return offset_trim.derive(main, {'pass0_mv': -0.7, 'pass3_mv': -6.0}, {'cal_r_ohm': 222.0})
 
     def test_known_answer(self):
         d = self.derive(MAIN_LOG)
@@ -119,6 +131,9 @@ class OffsetTrim(unittest.TestCase):
         self.assertAlmostEqual(d['dac_step_mv'], 50.0 / 63)
         self.assertAlmostEqual(d['residual_live_mv'], 0.9)
         self.assertAlmostEqual(d['residual_held_mv'], 0.7)
+        self.assertAlmostEqual(d['untrimmed_other_mv'], -6.0)
+        self.assertAlmostEqual(d['dac_corr_mv'], -4.5)           # -4.2 - 0.3
+        self.assertAlmostEqual(d['dac_corr_other_mv'], -5.3)     # -6.0 - (-0.7)
         self.assertEqual(d['trim_code'], 29)
 
     def test_cm_shift_either_order(self):
@@ -183,12 +198,12 @@ class BenchLogic(unittest.TestCase):
 
     def test_positive_offset(self):
         out = self.run_tb(3.1)
-        self.assertEqual(out.count('PASS'), 6, out)
+        self.assertEqual(out.count('PASS'), 8, out)
         self.assertNotIn('FAIL', out)
 
     def test_negative_offset(self):
         out = self.run_tb(-7.3)
-        self.assertEqual(out.count('PASS'), 6, out)
+        self.assertEqual(out.count('PASS'), 8, out)
         self.assertNotIn('FAIL', out)
 
     def test_swapped_sign_fails(self):

@@ -17,8 +17,14 @@ module bench_logic_tb;
 
     // offset bench logic
     logic dec_o, cal_o, done_o, wide_o;  logic [5:0] trim_o;  logic [9:0] code_o;
-    ars_offset_logic uo (.clk, .rst_n, .dec(dec_o), .cal(cal_o), .trim(trim_o), .done(done_o),
-                         .wide(wide_o), .vin_code(code_o));
+    ars_offset_logic uo (.clk, .rst_n, .dec(dec_o), .held(1'b0), .cal(cal_o), .trim(trim_o),
+                         .done(done_o), .wide(wide_o), .vin_code(code_o));
+    // the same in held mode: the analog side holds code 20 on the T pins, but the logic's trim
+    // while wide (the untrimmed pass)
+    logic dec_h, cal_h, done_h, wide_h;  logic [5:0] trim_h, trim_held;  logic [9:0] code_h;
+    ars_offset_logic uh (.clk, .rst_n, .dec(dec_h), .held(1'b1), .cal(cal_h), .trim(trim_h),
+                         .done(done_h), .wide(wide_h), .vin_code(code_h));
+    assign trim_held = wide_h ? trim_h : 6'd20;
     // tcq bench logic
     logic dec_t, cal_t, done_t, after_t, sgn_t;  logic [5:0] trim_t;  logic [9:0] code_t;
     ars_tcq_logic ut (.clk, .rst_n, .dec(dec_t), .cal(cal_t), .trim(trim_t), .done(done_t),
@@ -31,6 +37,7 @@ module bench_logic_tb;
     always @(negedge clk) begin
         dec_o <= swap ^ (cal_o ? (0.0 > thr(trim_o)) : (vin(code_o, wide_o) > thr(trim_o)));
         dec_t <= swap ^ (cal_t ? (0.0 > thr(trim_t)) : (vin(code_t, 1'b0) > thr(trim_t)));
+        dec_h <= swap ^ (vin(code_h, wide_h) > thr(trim_held));
     end
 
     integer cyc = 0, fails = 0;
@@ -42,16 +49,18 @@ module bench_logic_tb;
         end else $display("PASS %s: %f mV (want %f)", what, got, want);
     endtask
 
-    // a pass's result: its last code plus half of its step (8-bit passes: 4 codes), read after
-    // the clock rise that resolves its last bit (cycle first + bits + 2), as the decks do
+    // a pass's result: its last code plus half of its step (8-bit passes: 4 codes, 6-bit: 16),
+    // read after the clock rise that resolves its last bit (cycle first + bits + 2), as the decks do
     real lsb, res;
     always @(negedge clk) begin
         case (cyc)
-            26:  begin res = vin(code_o, wide_o) + 16.0/1024;      check("pass0 trimmed", res, thr(trim_o), 0.04); end
-            62:  begin res = vin(code_o, wide_o) + 64.0/1024;      check("pass3 trim 32", res, thr(6'd32), 0.13); end
-            72:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass4 trim 0", res, thr(6'd0), 0.51); end
-            82:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass5 trim 63", res, thr(6'd63), 0.51); end
-            106: begin res = vin(code_o, wide_o) + 16.0/1024;      check("pass6 trimmed again", res, thr(trim_o), 0.04); end
+            24:  begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass0 trimmed", res, thr(trim_o), 0.07); end
+            54:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass3 trim 32", res, thr(6'd32), 0.26); end
+            62:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass4 trim 0", res, thr(6'd0), 1.01); end
+            70:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass5 trim 63", res, thr(6'd63), 1.01); end
+            92:  begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass6 trimmed again", res, thr(trim_o), 0.07); end
+            13:  begin res = vin(code_h, wide_h) + 4*16.0/1024;    check("held pass0 code 20", res, thr(6'd20), 0.07); end
+            23:  begin res = vin(code_h, wide_h) + 4*64.0/1024;    check("held pass3 trim 32", res, thr(6'd32), 0.26); end
             40:  begin res = vin(code_t, 1'b0) + 16.0/1024;        check("tcq threshold", res, thr(trim_t), 0.04); end
             110: begin
                 if (!done_o || !done_t) begin $display("FAIL search not done"); fails = fails + 1; end
