@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ars_latch: pMOS-input StrongARM (the preamp outputs sit at 0.15..0.25 V), output inverters,
-NAND SR latch that holds OUT through reset, VALID = a side has regenerated.
-LCLK high: reset (all internal nodes to VSS, VALID low); LCLK low: evaluate.
+an SR stage driven straight from OA/OB and SA/SB with a weak keeper that holds OUT through reset,
+VALID = a side has regenerated. LCLK high: reset (OA, OB to VSS, VALID low); LCLK low: evaluate.
 OUT high when VOP > VON.} -400 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
@@ -39,75 +39,65 @@ L 0.3u lowers |Vth| for ss cold (review R8); 8u carries the regeneration current
 n-wells of the input and cross pMOS on NT: no body effect, and XA, XB kicked below ground
 at the strobe edge no longer see VDD across their junction (stress, ff: 1.52 V with wells on VDD)} 460 -120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l13 lab=XA}
 C {lab_pin.sym} -20 100 0 0 {name=l14 lab=OB}
 C {lab_pin.sym} 20 130 0 0 {name=l15 lab=OA}
 C {lab_pin.sym} 20 100 0 0 {name=l16 lab=NT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MP2 l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MP2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l17 lab=XB}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=OA}
 C {lab_pin.sym} 420 130 0 0 {name=l19 lab=OB}
 C {lab_pin.sym} 420 100 0 0 {name=l20 lab=NT}
-T {cross-coupled pMOS: 4u x 0.15u; blk_latch at ss -40 C measured it faster than L 0.3u (less gate load on the outputs)} 460 90 0 0 0.2 0.2 {}
+T {cross-coupled pMOS: 5u x 0.13u; at ss -40 C longer L (0.2u, 0.3u) regenerates slower in blk_latch: its gate load on OA/OB costs more than its lower Vth buys} 460 90 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=OA}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=OB}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l25 lab=OB}
 C {lab_pin.sym} 380 300 0 0 {name=l26 lab=OA}
 C {lab_pin.sym} 420 330 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l28 lab=VSS}
-T {cross-coupled nMOS: L 0.3u for a lower Vth at ss cold (review R8), 2u x 0.3u = 0.6 um2} 460 290 0 0 0.2 0.2 {}
+T {cross-coupled nMOS: L 0.3u, the most current per gate area at ss cold (reverse short-channel effect: 0.13u carries a tenth at Vgs 0.5 V, 0.5u no more than 0.3u); 4u: OA and OB regenerate about 0.5 V above ground at ss -40 C, where this pair sets the e-fold time} 460 290 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MR1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=OA}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=LCLK}
 C {lab_pin.sym} 20 530 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MR2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l33 lab=OB}
 C {lab_pin.sym} 180 500 0 0 {name=l34 lab=LCLK}
 C {lab_pin.sym} 220 530 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=l37 lab=XA}
-C {lab_pin.sym} 380 500 0 0 {name=l38 lab=LCLK}
-C {lab_pin.sym} 420 530 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 420 500 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l41 lab=XB}
-C {lab_pin.sym} 580 500 0 0 {name=l42 lab=LCLK}
-C {lab_pin.sym} 620 530 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 500 0 0 {name=l44 lab=VSS}
-T {reset switches: minimum size, they only clear small nodes within the 2.5 ns reset; small so they load the outputs little} 660 490 0 0 0.2 0.2 {}
+T {reset switches on OA, OB only: 0.2u clears them within the 2.5 ns reset; 0.5u cost about 60 ps at ss -40 C (drain load and the LCLK edge through its overlap). XA, XB are not reset: they fall through the cross pMOS to about |Vtp| and start there, not from ground} 660 490 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MIAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MIAP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 980 -100 0 0 {name=l46 lab=OA}
 C {lab_pin.sym} 1020 -70 0 0 {name=l47 lab=SA}
 C {lab_pin.sym} 1020 -100 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MIAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MIAN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l49 lab=SA}
 C {lab_pin.sym} 980 100 0 0 {name=l50 lab=OA}
 C {lab_pin.sym} 1020 130 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MIBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MIBP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l54 lab=OB}
 C {lab_pin.sym} 1220 -70 0 0 {name=l55 lab=SB}
 C {lab_pin.sym} 1220 -100 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MIBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MIBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l57 lab=SB}
 C {lab_pin.sym} 1180 100 0 0 {name=l58 lab=OB}
 C {lab_pin.sym} 1220 130 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l60 lab=VSS}
-T {output inverters, equal on both sides so OA and OB carry the same load; SA, SB are high in reset} 1000 -200 0 0 0.2 0.2 {}
+T {output inverters, equal on both sides so OA and OB carry the same load; SA, SB are high in reset; 0.8u nMOS: SA/SB fall is the timed edge, the rise has the reset} 1000 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MOP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l1000 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l1001 lab=SB}
 C {lab_pin.sym} 1620 -270 0 0 {name=l1002 lab=OUT}
@@ -118,7 +108,7 @@ C {lab_pin.sym} 1580 -100 0 0 {name=l1005 lab=OA}
 C {lab_pin.sym} 1620 -70 0 0 {name=l1006 lab=VSS}
 C {lab_pin.sym} 1620 -100 0 0 {name=l1007 lab=VSS}
 T {OUT stage: up on SB falling (OB won), down on OA rising (OA won): both edges one gate after the decision; min L nMOS has the highest Vth, so the common-mode rise of OA and OB before they split barely turns it on} 1600 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MOBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MOBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l1008 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l1009 lab=SA}
 C {lab_pin.sym} 2020 -270 0 0 {name=l1010 lab=OUTB}
@@ -185,5 +175,5 @@ C {lab_pin.sym} 2420 270 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2380 300 0 0 {name=l122 lab=NV}
 C {lab_pin.sym} 2420 330 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 2420 300 0 0 {name=l124 lab=VDD}
-T {pMOS capacitors (about 15 fF, inverted while the node is low) on the NAND stack nodes: the stress
-bench at ff saw a floating stack node kicked 0.17 V below ground by its gate edge (1.485 V d-s)} 1600 380 0 0 0.2 0.2 {}
+T {pMOS capacitor (about 15 fF, inverted while the node is low) on the VALID NAND stack node: the stress
+bench at ff saw a floating stack node kicked 0.17 V below ground by its gate edge (1.485 V d-s)} 2400 380 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ proc pin {layer x y name} {
 proc device {name type x cy w l nf {align centre}} {
     set ring [string match *pmos $type]
     set c [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf \
-               guard $ring conn_gates [expr {$nf > 1}] viadrn -50 viasrc +50 botc 0]
+               guard $ring conn_gates [expr {$nf > 1}] viadrn -50 viasrc +50]
     load $c
     box -1000um -1000um -1000um -1000um
     findlabel G
@@ -66,6 +66,13 @@ proc wire_device {dv dlayer d g s {b ""}} {
     # drain and source stubs a quarter width off centre; on a 1 um finger the strip's end allows
     # 0.205 um at most (Via2 endcap), which leaves Metal3's minimum space between the stubs
     set ys [expr {min($w / 4.0, $w / 2.0 - 0.295)}]
+    # on a finger under 2 um, each strip's Metal2 over the whole finger, 0.26 um wide: the
+    # generator's half strips there are under Metal2's minimum area and end within Via2's endcap
+    set h [expr {$w / 2.0 - 0.145}]
+    for {set k 0} {$w < 2.0 && $k <= $nf} {incr k} {
+        set xk [expr {$x0 + $k * $p}]
+        rect m2 [expr {$xk - 0.13}] [expr {$cy - $h}] [expr {$xk + 0.13}] [expr {$cy + $h}]
+    }
     set stubs {}
     lappend stubs [list $d [expr {$cy + $ys}] $x0 even]
     lappend stubs [list $s [expr {$cy - $ys}] [expr {$x0 + $p}] odd]
@@ -81,8 +88,11 @@ proc wire_device {dv dlayer d g s {b ""}} {
     cut via2 m2 m3 $cx $gy 0.2 0.2
     lappend stubs [list $g $gy $cx gate]
     if {$nf == 1} {
-        # a lone gate's pad is under Metal2's minimum area: widen it
+        # a lone gate's pads, above and below, are under Metal2's minimum area: widen them (the
+        # lower one to the left, clear of the ring's pad)
+        set gb [expr {2.0 * $cy - $gy}]
         rect m2 [expr {$cx - 0.1}] [expr {$gy - 0.1}] [expr {$cx + 0.65}] [expr {$gy + 0.1}]
+        rect m2 [expr {$cx - 0.65}] [expr {$gb - 0.1}] [expr {$cx + 0.1}] [expr {$gb + 0.1}]
     }
     set rx [dict get $dv rx]
     if {[dict get $dv ring]} {
@@ -123,28 +133,28 @@ proc tie {x ylo yhi} {
 }
 
 # ---- lower row: nMOS on the substrate (no guard ring), pMOS in rings on their own wells ----
-# C1's switches at the left; the A driver MAIN between S5 and S7, which it drives, then the logic
-# nMOS; S4 and its well switches at the right. p+ tie columns at both ends and after S5, MB1N and
-# MA2N: every N+ within 15 um of one (LU.b 20)
+# C1's switches at the left; the A driver MAIN between S5 and S7, which it drives; S4 and its
+# well switches next, under C2, so that T2 and W4 stay short; then the logic nMOS. p+ tie
+# columns at both ends and after S5, S6, MISP and MIBN: every N+ within 15 um of one (LU.b 20)
 # name type w l nf D G S B
 set row_n {
     S1   pmos 20 0.13 5 T1 BB VSHIFT T1
     S3   nmos 4 0.13 1 M1 B VSS {}
     S5   nmos 12 0.22 3 M1 A T2 {}
-    MAIN nmos 16 0.13 4 A AN VSS {}
-    S7   nmos 6 0.13 2 B2 A TRKB_BST {}
+    MAIN nmos 12 0.13 3 A AN VSS {}
+    S7   nmos 4 0.13 2 B2 A TRKB_BST {}
     S6   nmos 4 0.13 1 B2 B VSS {}
-    MB2N nmos 1 0.13 1 B A VSS {}
-    MB1N nmos 3 0.13 1 B TRK VSS {}
-    MIBN nmos 2 0.13 1 BB B VSS {}
-    MISN nmos 1 0.13 1 BBS B VSS {}
-    MIAN nmos 1 0.13 1 AB A VSS {}
-    MA1N nmos 3 0.13 1 AN BB NA1 {}
-    MA2N nmos 3 0.13 1 NA1 TRK VSS {}
     S4   pmos 20 0.13 5 T2 BBS VSHIFT W4
     MW4T pmos 1 0.13 1 W4 VSHIFT T2 W4
     MW4S pmos 1 0.13 1 W4 T2 VSHIFT W4
     MISP pmos 4 0.13 1 BBS B VSHIFT VSHIFT
+    MISN nmos 1 0.13 1 BBS B VSS {}
+    MB2N nmos 1 0.13 1 B A VSS {}
+    MB1N nmos 3 0.13 1 B TRK VSS {}
+    MIBN nmos 2 0.13 1 BB B VSS {}
+    MIAN nmos 2 0.13 1 AB A VSS {}
+    MA1N nmos 3 0.13 1 AN BB NA1 {}
+    MA2N nmos 3 0.13 1 NA1 TRK VSS {}
 }
 set drops {}
 set ties {}
@@ -159,7 +169,7 @@ foreach {name type w l nf d gn s b} $row_n {
     set xe [wire_device $dv m2 $d $gn $s $b]
     set ntop [expr {max($ntop, [dict get $dv top])}]
     set x [expr {$xe + 0.8}]
-    if {$name in {S5 MB1N MA2N}} {
+    if {$name in {S5 S6 MISP MIBN}} {
         tie $x $tie_lo $tie_hi
         set x [expr {$x + 0.36 + 0.8}]
     }
@@ -195,14 +205,14 @@ set row_p {
     S2A  4 1 T1 AN VDD VDD
     S2   4 1 T1 AB VDD VDD
     S5P  6 2 M1 TRKB_BST T2 T2
-    MAIP 6 2 A AN VDD VDD
-    S8   16 4 TRKB_BST A VDD VDD
-    S8A  2 1 TRKB_BST TRK VDD VDD
+    MAIP 10 2 A AN VDD VDD
+    S8   12 3 TRKB_BST A VDD VDD
+    S8A  6 2 TRKB_BST TRK VDD VDD
     MB2P 4 1 B A NB1 VDD
     MB1P 4 1 NB1 TRK VDD VDD
     MIBP 6 2 BB B VDD VDD
     MIAP 4 1 AB A VDD VDD
-    MA1P 12 3 AN TRK VDD VDD
+    MA1P 8 2 AN TRK VDD VDD
     MA2P 1 1 AN BB VDD VDD
 }
 set x 0.5

@@ -180,6 +180,63 @@ class OffsetTrim(unittest.TestCase):
         self.assertNotIn('residual_mv', p.stdout)
 
 
+import powerup  # noqa: E402
+
+PU_LOG = """Circuit: powerup
+search_done = 1
+trim_code = 30
+judged = 15
+wrong_decisions = 0
+"""
+
+
+class Powerup(unittest.TestCase):
+    def figs(self, log):
+        return offset_trim.figures(log, powerup.WANT)
+
+    def test_known_answer(self):
+        d = powerup.derive(self.figs(PU_LOG), self.figs(PU_LOG.replace('trim_code = 30', 'trim_code = 32')
+                                                        .replace('wrong_decisions = 0', 'wrong_decisions = 1')))
+        self.assertEqual(d['powerup_wrong'], 0)
+        self.assertEqual(d['settled_wrong'], 1)
+        self.assertEqual(d['trim_code_ramp'], 30)
+        self.assertEqual(d['trim_code_settled'], 32)
+        self.assertEqual(d['code_steps'], 2)
+
+    def test_code_steps_either_order(self):
+        low, high = self.figs(PU_LOG.replace('30', '28')), self.figs(PU_LOG.replace('30', '31'))
+        self.assertEqual(powerup.derive(low, high)['code_steps'], 3)
+        self.assertEqual(powerup.derive(high, low)['code_steps'], 3)
+        self.assertEqual(powerup.derive(high, low)['trim_code_ramp'], 31)
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(offset_trim.BenchError):
+            self.figs(PU_LOG.replace('trim_code = 30\n', ''))
+        with self.assertRaises(offset_trim.BenchError):
+            self.figs(PU_LOG.replace('trim_code = 30', 'trim_code = 3o'))
+        with self.assertRaises(offset_trim.BenchError):
+            self.figs(PU_LOG + 'judged = 15\n')
+
+    def test_unfinished_or_short_run_fails(self):
+        good = self.figs(PU_LOG)
+        with self.assertRaises(offset_trim.BenchError):
+            powerup.derive(self.figs(PU_LOG.replace('search_done = 1', 'search_done = 0')), good)
+        with self.assertRaises(offset_trim.BenchError):
+            powerup.derive(good, self.figs(PU_LOG.replace('judged = 15', 'judged = 14')))
+
+    def test_ramp_line_needed(self):
+        self.assertIn('.param ramp = 0', powerup.set_ramp('t\n.param ramp = 1\n', 0))
+        with self.assertRaises(offset_trim.BenchError):
+            powerup.set_ramp('t\n.param ramp=1\n', 0)
+
+    def test_no_environment_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith('SIGNOFF_')}
+        p = subprocess.run([sys.executable, os.path.join(SCRIPTS, 'powerup.py')],
+                           capture_output=True, text=True, env=env)
+        self.assertNotEqual(p.returncode, 0)
+        self.assertNotIn('code_steps', p.stdout)
+
+
 class BenchLogic(unittest.TestCase):
     """The bench logic's searches (benches/ars_offset_logic.sv, ars_tcq_logic.sv) around an ideal
     comparator with a known offset (tests/cases/bench_logic_tb.sv), offsets of both signs."""

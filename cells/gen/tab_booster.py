@@ -11,14 +11,14 @@ title = ('ars_booster: two cap_cmim charged to VSHIFT while TRK is low, stacked 
 ports = [('VDD', 'io'), ('VSS', 'io'), ('VSHIFT', 'io'), ('TRK', 'in'), ('TRKB_BST', 'out')]
 n, p = 'nmos', 'pmos'
 devs = [
- ('MA1P', p, ['AN', 'TRK', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'NAND AN=TRK.BB; the release edge enters here: 12u for MAIN 16u and ~26 fF of drawn wiring (at 6u the first drawing released in 260 ps at ss)'),
+ ('MA1P', p, ['AN', 'TRK', 'VDD', 'VDD'], ('8u', '0.13u', 2), 'NAND AN=TRK.BB; the release edge enters here (at 6u the first drawing released in 260 ps at ss; at 12u AN kicked A 0.11 V over VDD at ff -40 C)'),
  ('MA2P', p, ['AN', 'BB', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'NAND leg on BB: only holds AN high in idle'),
  ('MA1N', n, ['AN', 'BB', 'NA1', 'VSS'], ('3u', '0.13u', 1), 'NAND series nMOS; BB on top keeps NA1 off the TRK edge (stress)'),
  ('MA2N', n, ['NA1', 'TRK', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'NAND series nMOS on TRK, at the rail'),
- ('MAIP', p, ['A', 'AN', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'A driver up: about 110 fF of S5 S7 S8 gates'),
- ('MAIN', n, ['A', 'AN', 'VSS', 'VSS'], ('16u', '0.13u', 4), 'A driver down: sets the release (S7 off, S8 on); 16u for ~50 fF of gates and ~34 fF of drawn wiring'),
+ ('MAIP', p, ['A', 'AN', 'VDD', 'VDD'], ('10u', '0.13u', 2), 'A driver up: about 100 fF of S5 S7 S8 gates; 10u also holds A at VDD while AN and TRKB_BST rise at the release (6u: A 1.43 V at ff -40 C)'),
+ ('MAIN', n, ['A', 'AN', 'VSS', 'VSS'], ('12u', '0.13u', 3), 'A driver down: S7 off, S8 on; S8A has started the release one stage sooner, so 12u for ~50 fF of gates and ~34 fF of drawn wiring'),
  ('MIAP', p, ['AB', 'A', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'AB = !A: S2 lets go of T1 only after S7 is open; 4u: at 2u the fast A edge kicked AB 0.1 V below VSS (1.418 V to VDD at ff -40 C)'),
- ('MIAN', n, ['AB', 'A', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'AB pull-down, drives S2 (4u)'),
+ ('MIAN', n, ['AB', 'A', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'AB pull-down, drives S2 (4u); 2u holds AB while the falling A kicks it (1u: -0.13 V at ff -40 C)'),
  ('MB1P', p, ['NB1', 'TRK', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'NOR B=!(TRK+A) series pMOS'),
  ('MB2P', p, ['B', 'A', 'NB1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS; B rises after A falls'),
  ('MB1N', n, ['B', 'TRK', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'NOR on TRK: ends the idle phase first'),
@@ -39,9 +39,9 @@ devs = [
  ('S5', n, ['M1', 'A', 'T2', 'VSS'], ('12u', '0.22u', 3), 'stack middle switch: Vgs only ~VSHIFT with back bias; L 0.22u has the lower Vth at ss'),
  ('S5P', p, ['M1', 'TRKB_BST', 'T2', 'T2'], ('6u', '0.13u', 2), 'helps S5 once TRKB_BST is low: Vsg = 1.35 V - VSHIFT; n-well on T2 (the higher side)'),
  ('S6', n, ['B2', 'B', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'C2 bottom to VSS in idle; off in track with gate 0, source >= -0.3 V'),
- ('S7', n, ['B2', 'A', 'TRKB_BST', 'VSS'], ('6u', '0.13u', 2), 'stack to output in track: Vgs = 1.35 V, strong'),
- ('S8', p, ['TRKB_BST', 'A', 'VDD', 'VDD'], ('16u', '0.13u', 4), 'output back to VDD on the A edge that opens S7: ~90 fF of load and ~18 fF of drawn wiring'),
- ('S8A', p, ['TRKB_BST', 'TRK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'small early pull-up on TRK: supplies the charge S5/S7 inject as A falls (edge dip)'),
+ ('S7', n, ['B2', 'A', 'TRKB_BST', 'VSS'], ('4u', '0.13u', 2), 'stack to output in track: Vgs = 1.35 V, strong; 4u: its channel charge on the release kicked the swing to 1.417 V at 6u (ss -40 C)'),
+ ('S8', p, ['TRKB_BST', 'A', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'output back to VDD on the A edge that opens S7: ~90 fF of load and ~18 fF of drawn wiring'),
+ ('S8A', p, ['TRKB_BST', 'TRK', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'early pull-up on TRK: lifts the output and B2 before A falls, so the charge S5/S7 inject then leaves B2 at -0.31 V, not -0.42 V (ss -40 C, n+ row 0.4 V)'),
 ]
 sch('ars_booster', title, ports, devs)
 sym('ars_booster', ports)

@@ -5,9 +5,9 @@
 import sys; sys.path.insert(0, 'cells/gen')
 from mksch import sch, sym
 title = ('ars_clkgen: TRK = AND(CLK, CLK delayed by four inverters): it rises six gates after CLK, '
-         'falls two gates after it (the sample instant stays close to the CLK pin); LCLK = NAND(!CLK, TRKB_BST sensed high): '
-         'rises with CLK, falls only once TRKB_BST is back high (review R2); PRE = NOR(CLK, NAND(VALID, '
-         'TRKB_BST sensed high)) buffered through PREB: PREB off two gates and PRE three gates after CLK '
+         'falls two gates after it (the sample instant stays close to the CLK pin); LCLK = NAND(!CLK, TRKB_BST): '
+         'rises with CLK, falls only once TRKB_BST itself is back high (review R2, F1: no sense inverters); PRE = NOR(CLK, NAND(VALID, '
+         'TRKB_BST)) buffered through PREB: PREB off two gates and PRE three gates after CLK '
          'rises, TRK six gates after; never on while the booster is low. Gates on TRKB_BST see at most VDD - TRKB_BST (<= 1.40 V).')
 ports = [('VDD', 'io'), ('VSS', 'io'), ('CLK', 'in'), ('VALID', 'in'), ('TRKB_BST', 'in'),
          ('TRK', 'out'), ('LCLK', 'out'), ('PRE', 'out'), ('PREB', 'out')]
@@ -21,25 +21,23 @@ devs = [
  ('MTD2N', n, ['CD2', 'CD1', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'TRK delay pull-down'),
  ('MTD3P', p, ['CD3', 'CD2', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'TRK delay, third: blk_clkgen at ff had PRE off only 25 ps before TRK with four gates in all; 4u holds CD3 against the Miller kick from TKN (stress at ff: 1.48 V with 2u/1u)'),
  ('MTD3N', n, ['CD3', 'CD2', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'TRK delay pull-down'),
- ('MTAP1', p, ['TKN', 'CLK', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'TKN = NAND(CLK, CD3): CLK falling lifts TKN at once (the sample instant); 4u, not 6u: a faster TKN kicked TRK 70 mV over VDD through the driver (stress, ss)'),
- ('MTAP2', p, ['TKN', 'CD3', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'NAND leg on the delayed CLK'),
- ('MTAN1', n, ['TKN', 'CD3', 'NTK', 'VSS'], ('4u', '0.13u', 1), 'NAND series nMOS on CD3: TKN falls (TRK rises) only after the delay; CLK at the rail, so NTK never floats on the CLK edges (stress at ff: 1.50 V the other way round)'),
- ('MTAN2', n, ['NTK', 'CLK', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'NAND series nMOS on CLK, at the rail'),
- ('MT2P', p, ['TRK', 'TKN', 'VDD', 'VDD'], ('12u', '0.13u', 3), 'TRK driver: ~70 fF (booster input, two TG nMOS gates, wire)'),
- ('MT2N', n, ['TRK', 'TKN', 'VSS', 'VSS'], ('6u', '0.13u', 2), 'TRK driver pull-down: TRK fall starts the sample instant'),
- ('MSP', p, ['SNS', 'TRKB_BST', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'sense of TRKB_BST: Vsg up to 1.40 V, within the 1.45 V row'),
- ('MSN', n, ['SNS', 'TRKB_BST', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'sense pull-down: gate below ground (off) while tracking; 2u so SNS falls fast once the TG is off (tcq at ss)'),
- ('MSBP', p, ['SNSB', 'SNS', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'SNSB = TRKB_BST high, buffered; drives the 8u LCLK pull-down'),
- ('MSBN', n, ['SNSB', 'SNS', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'SNSB pull-down'),
- ('ML1P', p, ['LCLK', 'C1B', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'LCLK rises with CLK: drives ~30 fF latch load'),
- ('ML2P', p, ['LCLK', 'SNSB', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'holds LCLK high while TRKB_BST is low'),
- ('ML1N', n, ['LCLK', 'SNSB', 'NL1', 'VSS'], ('8u', '0.13u', 2), 'LCLK fall, series: TRKB_BST back high (TG off); at the output so NL1 follows LCLK; 8u: the strobe edge into ~55 fF starts the decision (tcq at ss)'),
- ('ML2N', n, ['NL1', 'C1B', 'VSS', 'VSS'], ('8u', '0.13u', 2), 'LCLK fall, series: CLK low; fast input at the rail'),
- ('MX1P', p, ['X', 'VALID', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X = NAND(VALID, SNSB): high = not ready to precharge; held low firmly against the PRE edge kick (ff stress)'),
- ('MX2P', p, ['X', 'SNSB', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X high while TRKB_BST is low'),
- ('MX1N', n, ['X', 'SNSB', 'NX', 'VSS'], ('3u', '0.13u', 1), 'X series nMOS on SNSB, at the output: VALID is still high when SNSB falls, so NX never floats on that edge'),
- ('MX2N', n, ['NX', 'VALID', 'VSS', 'VSS'], ('3u', '0.13u', 1), 'X series nMOS on VALID, at the rail'),
+ ('MCD3', n, ['VSS', 'CD3', 'VSS', 'VSS'], ('1u', '1u', 1), 'nMOS capacitor on CD3 (about 14 fF while CD3 is high): CD2 rising kicked CD3 0.12 V over VDD through MTD3 (ss -40 C, 1.32 V: 1.445 V); CD3 has no timed edge'),
+ ('MTAP1', p, ['TKN', 'CLK', 'VDD', 'VDD'], ('6u', '0.13u', 1), 'TKN = NAND(CLK, CD3): CLK falling lifts TKN at once (the sample instant), the one fast edge of the AND'),
+ ('MTAP2', p, ['TKN', 'CD3', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'NAND leg on the delayed CLK: TKN is already high when CD3 falls'),
+ ('MTAN1', n, ['TKN', 'CD3', 'NTK', 'VSS'], ('1u', '0.13u', 1), 'NAND series nMOS on CD3: TKN falls (TRK rises) only after the delay, an untimed edge; 1u: its overlap kicks CD3 when TKN rises fast (ss -40 C 1.32 V: CD3 0.12 V over VDD with 2u); CLK at the rail, so NTK never floats on the CLK edges (stress at ff: 1.50 V the other way round)'),
+ ('MTAN2', n, ['NTK', 'CLK', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'NAND series nMOS on CLK, at the rail; small, it loads the CLK pin'),
+ ('MT2P', p, ['TRK', 'TKN', 'VDD', 'VDD'], ('6u', '0.13u', 2), 'TRK driver pull-up: the rising edge is not timed (PRE is off long before), so skewed small to lighten TKN'),
+ ('MT2N', n, ['TRK', 'TKN', 'VSS', 'VSS'], ('10u', '0.13u', 2), 'TRK driver pull-down: TRK fall starts the sample instant (~70 fF: booster input, two TG nMOS gates, wire)'),
+ ('ML1P', p, ['LCLK', 'C1B', 'VDD', 'VDD'], ('3u', '0.13u', 1), 'LCLK rises with CLK: drives the latch tail gate'),
+ ('ML2P', p, ['LCLK', 'TRKB_BST', 'VDD', 'VDD'], ('6u', '0.13u', 1), 'holds LCLK high while TRKB_BST is low: a pMOS from VDD like the input TG at CM = VDD, so it lets go as the TG turns off; Vsg up to 1.40 V'),
+ ('ML1N', n, ['LCLK', 'TRKB_BST', 'NL1', 'VSS'], ('5u', '0.13u', 2), 'LCLK fall, series, gated by TRKB_BST itself: off (gate below ground) while tracking; at the output so NL1 follows LCLK'),
+ ('ML2N', n, ['NL1', 'C1B', 'VSS', 'VSS'], ('6u', '0.13u', 2), 'LCLK fall, series: CLK low; fast input at the rail'),
+ ('MX1P', p, ['X', 'VALID', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'X = NAND(VALID, TRKB_BST): high = not ready to precharge; 2u holds X at VDD against the TRKB_BST edge (1.40 V swing) through MX1N and MX2P (ff stress)'),
+ ('MX2P', p, ['X', 'TRKB_BST', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X high while TRKB_BST is low (Vsg up to 1.40 V)'),
+ ('MX1N', n, ['X', 'TRKB_BST', 'NX', 'VSS'], ('1u', '0.13u', 1), 'X series nMOS on TRKB_BST, at the output: VALID is still high when TRKB_BST falls, so NX never floats on that edge; 1u: its overlap couples the 1.40 V TRKB_BST edge into X (ff stress: 1.46 V with 3u), and X has no timed edge here'),
+ ('MX2N', n, ['NX', 'VALID', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'X series nMOS on VALID, at the rail'),
  ('MP1P', p, ['NP1', 'CLK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'PRN = NOR(CLK, X); CLK device at the rail: when NP1 floats, its CLK kick is shared with MP2P junctions (stress at ff)'),
+ ('MCP1', n, ['VSS', 'NP1', 'VSS', 'VSS'], ('1u', '1u', 1), 'nMOS capacitor on NP1 (about 14 fF, inverted while NP1 is high): NP1 floats at VDD when CLK rises with X high (power-up, a metastable cycle) and MP1P kicked it 0.15 V over VDD (ff stress: 1.46 V across MP2P)'),
  ('MP2P', p, ['PRN', 'X', 'NP1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS on X, at the output: PRN up once the latch has decided; loaded by MPB only'),
  ('MP1N', n, ['PRN', 'CLK', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PRN off one gate after CLK rises'),
  ('MP2N', n, ['PRN', 'X', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'PRN off when VALID falls or TRKB_BST goes low'),

@@ -102,3 +102,29 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   scale flag `wide` fell at the clock rise that made pass 5's result final, so its last code was
   read at a quarter of its scale. Fix: `wide` registered with the code; the bench-logic test
   (tests/cases/bench_logic_tb.sv) reads every pass at the decks' read cycle.
+
+## CI time (F9)
+
+- **The first cut's CI took about 300 core-minutes of simulation** (offset_trim about 230: 40 runs of
+  about 10 minutes; decide 36, tcq 15, stress 11). Cause: each offset_trim run searched the
+  threshold in five full 8-bit passes with two guard cycles each and stepped at 10 ps; decide ran 20
+  cycles per common mode at reltol 1e-4. Fix: the search logic (benches/ars_offset_logic.sv) keeps
+  8-bit passes with one guard cycle where the threshold is first found and 6-bit passes around it
+  afterwards, the held-code run does one search before and one after the temperature step,
+  offset_trim and decide run at reltol 1e-3 with a 50 ps step ceiling (the same figures at tt, one
+  run of each before and after), decide judges 27 of 10 cycles per common mode, the power bench
+  averages 8 cycles per common mode. offset_trim at tt: about 2.5 minutes a run (was about 10).
+- **A meas result named pdd made v(pdd) read the scalar** in the power bench's second window (the
+  control language takes the vector of that name first). Fix: measures named avdd, avsh, avib.
+
+## Trim DAC and power-up (F3, F4)
+
+- **The trim DAC's bias took microseconds to settle after power-up** (first cut: about 0.8 uA into
+  3 to 4 pF of unit gates at l=2u; the search then found code 0). Fix: units at l=0.5u, the
+  reference mirror's output device 8u x 0.5u ng=8 and a 3.2u x 2u ng=4 sink: the DAC alone settles
+  to 1 % about 60 ns after a 20 ns supply ramp (a scratch transient of the DAC
+  alone, tt). powerup (tt): trim code 42 after the ramp against 30 from a settled start with the
+  old DAC (12 steps), 32 against 30 with the new one (2 steps; the row allows 1), ss 30 against 30.
+- **Full scale +/-40 mV and a 1.6 mV step** (F4, first cut). Cause: the DAC's unit sized for the
+  plan's first range. Fix: R1 of the DAC's reference lengthened (6.3 um: +/-21 mV, 0.667 mV a step
+  at tt, offset_trim nominal).
