@@ -7,7 +7,10 @@ decide: AwareRailSlicer decides a PRBS of +/-5 mV at CM 0.6 V, (0.6 V + VDD)/2 a
 * input's, an OUT level between 20 % and 80 % of VDD, or VALID low when it is read.
 * Also printed: tail Vsd at the strobe at VIN = VDD (review R5), the pair's Vsd minus a
 * weak-inversion Vdsat of 4 kT/q at VIN = 0.6 V (R6), and the largest fraction of the previous
-* differential left on the plates when the next track starts (R3). min and max are written
+* differential left on the plates when the next track starts (R3): at each common mode the
+* plate differential at the next track start is fitted as isi * VD + offset over the nine judged
+* cycles (least squares), so the static part (the precharge switches' charge injection, which the
+* trim takes out) is printed apart as plate_offset_mv. min and max are written
 * (a + b -/+ |a - b|)/2: the control language has no two-argument min.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
@@ -56,14 +59,15 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .options method=gear reltol=1e-4
 .save v(clk) v(inp) v(inn) v(vdiff) v(vplate) v(xtop.pre) v(xtop.preb) v(xtop.validi) v(out) v(valid) v(cal_a) v(done_a) v(t5_a) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a)
-+ v(xtop.xcore.vgp) v(xtop.xcore.vgn) v(xtop.lclk) v(xtop.pb) v(tk)
++ v(xtop.xcore.vgp) v(xtop.xcore.vgn) v(xtop.lclk) v(xtop.trk) v(xtop.pb) v(tk)
 + v(xtop.xcore.xsh.pp) v(xtop.xcore.xsh.pn) v(xtop.xcore.xpre.cs) v(xtop.vop) v(xtop.von)
 + i(vdd) i(vmsh)
 .control
 * reltol 1e-3, 50 ps step limit: at tt the code, decisions, Vsd figures and isi_pct (0.013 against
 * 0.011 %) agreed with reltol 1e-4 and 5 ps, in 0.4 of the time (doc/failures.md, CI time)
 option reltol=1e-3
-tran 50p 231n
+* to 232 ns: the last cycle's next TRK rise (its track start, for isi_pct) is inside the run
+tran 50p 232n
 * the code the search left, read in the idle cycle before the PRBS starts
 meas tran c5 find v(t5_a) at=80n
 meas tran c4 find v(t4_a) at=80n
@@ -84,6 +88,12 @@ let vdsat = 4*1.380649e-23*tkel/1.602177e-19
 let tail_vsd = 9
 let pair_vsd = 9
 let isi = 0
+let poff = 0
+let sn = 0
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
 let k = 16
 while k lt 46
   if k ne 16
@@ -113,13 +123,34 @@ while k lt 46
         let x = vcs - (vop + von + abs(vop - von))/2
         let pair_vsd = (pair_vsd + x - abs(pair_vsd - x))/2
       end
-      * plate differential just before the next track starts, against this cycle's input
-      let tpl = 1n + 5n*(k+1) - 0.05n
+      * plate differential when the next track starts (TRK up through 0.3 V, before either
+      * switch of the TG conducts; PRE is off by then), against this cycle's input
+      let tnx = 1n + 5n*(k+1)
+      meas tran tpl when v(xtop.trk)=0.3 rise=1 td=$&tnx
       meas tran vpl find v(vplate) at=$&tpl
-      let x = abs(vpl/vd)
-      let isi = (isi + x + abs(isi - x))/2
-      let xp = 100*x
-      echo "cycle $&k isi_pct $&xp"
+      let sn = sn + 1
+      let sx = sx + vd
+      let sy = sy + vpl
+      let sxx = sxx + vd*vd
+      let sxy = sxy + vd*vpl
+      let xp = 1000*vpl
+      echo "cycle $&k plate_mv $&xp"
+      if (k eq 25) | (k eq 35) | (k eq 45)
+        let a = (sn*sxy - sx*sy)/(sn*sxx - sx*sx)
+        let b = (sy - a*sx)/sn
+        let x = abs(a)
+        let isi = (isi + x + abs(isi - x))/2
+        let x = abs(b)
+        let poff = (poff + x + abs(poff - x))/2
+        let xp = 100*a
+        let xo = 1000*b
+        echo "window to cycle $&k isi_pct $&xp plate_offset_mv $&xo"
+        let sn = 0
+        let sx = 0
+        let sy = 0
+        let sxx = 0
+        let sxy = 0
+      end
 
     end
    end
@@ -135,5 +166,7 @@ echo "tail_vsd_v = $&tail_vsd"
 echo "pair_vsd_v = $&pair_vsd"
 echo "pair_margin_v = $&pair_margin"
 echo "isi_pct = $&isi_pct"
+let poff_mv = 1000*poff
+echo "plate_offset_mv = $&poff_mv"
 .endc
 .end

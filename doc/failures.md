@@ -20,6 +20,19 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   `tran` restarts from the operating point, so OUT did not carry the previous run's decision and
   did not change. Fix: each run makes two decisions, the first 10 mV of the other sign.
 
+- **A new timing design, not a fourth attempt at the old one (F1).** The first cut's clock path
+  and latch missed tcq after three recorded attempts (1.655 ns at ss -40 C). The new design: no
+  stdcell buffer in the clock path, LCLK pulled down by a device gated by TRKB_BST itself (no
+  sense inverters), cross nMOS 4u x 0.3u, cross pMOS 5u x 0.13u, reset switches 0.2u, an SR stage
+  whose both outputs move one gate after SA/SB. blk_clkgen (ss): CLK to TRK falling 95 ps, TRK to
+  LCLK falling 191 ps, LCLK after the switch off 65 ps; blk_latch (ss): LCLK to OA - OB 561 ps.
+- **The latch kept its last decision** (decide, ss 1.08 V: 6 wrong of 27, two equal signs in a
+  row decided as 1 then 0; the search found code 26 against 30; tcq read an 8 mV threshold at
+  -40 C). Cause: the timing rework had dropped the reset switches of XA and XB, the input pair's
+  drains, to save about 60 ps; they then started each evaluation from a level set by the previous
+  decision. blk_latch did not see it: its first decision is always of the other sign. Fix: XA and
+  XB reset again (0.2u): decide ss 0 wrong, code 30; tcq 1.18 / 1.19 ns (ss 1.08 V, -40 / 105 C).
+
 ## ars_shift (block bench blk_shift)
 
 - **ISI 2.7 % at tt and 5.4 % at ss** with Cb 0.87 pF and a w=2u reset switch. Cause: the charge on
@@ -102,6 +115,15 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   scale flag `wide` fell at the clock rise that made pass 5's result final, so its last code was
   read at a quarter of its scale. Fix: `wide` registered with the code; the bench-logic test
   (tests/cases/bench_logic_tb.sv) reads every pass at the decks' read cycle.
+
+- **Bench: isi_pct read the plates 50 ps before the CLK rise**, while PRE was still on (about
+  270 ps more precharge at ss before TRK rises), so it was not the residual when the next track
+  starts. Read at TRK's rise through 0.3 V instead, the plates also carry a static differential
+  (-0.48 mV at ss, -0.59 mV at ff: the precharge switches' charge injection on the extracted
+  leaf, which the trim takes out) that divided by +/-4 mV read as 15 % at ff. Fix: at each common
+  mode the plate differential at the track start is fitted as isi * VD + offset over the nine
+  judged cycles; isi_pct is the worst slope, plate_offset_mv the static part (scratch copies of
+  decide with XA, XB reset: ss 2.65 %, ff 1.17 %; the old reading gave 2.89 % at ss).
 
 ## CI time (F9)
 
