@@ -152,7 +152,7 @@ set row_n {
     MB2N nmos 1 0.13 1 B A VSS {}
     MB1N nmos 3 0.13 1 B TRK VSS {}
     MIBN nmos 2 0.13 1 BB B VSS {}
-    MIAN nmos 2 0.13 1 AB A VSS {}
+    MIAN nmos 3 0.13 1 AB A VSS {}
     MA1N nmos 3 0.13 1 AN BB NA1 {}
     MA2N nmos 3 0.13 1 NA1 TRK VSS {}
 }
@@ -205,7 +205,8 @@ set row_p {
     S2A  4 1 T1 AN VDD VDD
     S2   4 1 T1 AB VDD VDD
     S5P  6 2 M1 TRKB_BST T2 T2
-    MAIP 10 2 A AN VDD VDD
+    MAIP 6 2 A AN VDD VDD
+    MAH  2 1 A TRKB_BST VDD VDD
     S8   12 3 TRKB_BST A VDD VDD
     S8A  6 2 TRKB_BST TRK VDD VDD
     MB2P 4 1 B A NB1 VDD
@@ -224,13 +225,14 @@ foreach {name w nf d gn s b} $row_p {
 }
 set xp_end $x
 
-# ---- capacitors: C1 (T1 over M1) and C2 (T2 over B2) side by side; 32 um is over the
-# generator's default limit of 30 ----
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 32 l 32 wmax 32 lmax 32]
+# ---- capacitors: C1 (T1 over M1) and C2 (T2 over B2) side by side, 3 um apart ----
+set cw 28
+set ch [expr {$cw / 2.0 + 0.6}]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cw]
 load $top
-set yc [expr {$ptop + 2.0 + 16.6}]
-set xc(C1) [expr {0.5 + 16.6}]
-set xc(C2) [expr {$xc(C1) + 33.2 + 3.0}]
+set yc [expr {$ptop + 2.0 + $ch}]
+set xc(C1) [expr {0.5 + $ch}]
+set xc(C2) [expr {$xc(C1) + 2.0 * $ch + 3.0}]
 foreach cn {C1 C2} {
     box [g $xc($cn)]um [g $yc]um [g $xc($cn)]um [g $yc]um
     set u [getcell $cap child 0 0]
@@ -238,7 +240,7 @@ foreach cn {C1 C2} {
     identify $cn
     select clear
 }
-set xmax [expr {max($xn_end, $xp_end, $xc(C2) + 16.6) + 0.5}]
+set xmax [expr {max($xn_end, $xp_end, $xc(C2) + $ch) + 0.5}]
 
 # ---- drops, capacitor plates, then each track over the span of its connections ----
 set m4used {}
@@ -279,10 +281,13 @@ proc plate_drop {x net ystart top} {
     }
     lappend ::span($net) $x
 }
-plate_drop [expr {$xc(C1) - 10.0}] T1 [expr {$yc - 15.0}] 1
-plate_drop [expr {$xc(C1) + 10.0}] M1 [expr {$yc - 16.0}] 0
-plate_drop [expr {$xc(C2) - 10.0}] T2 [expr {$yc - 15.0}] 1
-plate_drop [expr {$xc(C2) + 10.0}] B2 [expr {$yc - 16.0}] 0
+# the top plate's line ends 1 um inside it; the bottom plate's at the top plate's edge, 0.6 um in
+set yt_in [expr {$yc - $cw / 2.0 + 1.0}]
+set yb_in [expr {$yc - $ch + 0.6}]
+plate_drop [expr {$xc(C1) - 8.0}] T1 $yt_in 1
+plate_drop [expr {$xc(C1) + 8.0}] M1 $yb_in 0
+plate_drop [expr {$xc(C2) - 8.0}] T2 $yt_in 1
+plate_drop [expr {$xc(C2) + 8.0}] B2 $yb_in 0
 
 # ports run to the left edge, where their labels sit; inner nets (labelled for the benches'
 # probes) end at their last connection
@@ -296,5 +301,5 @@ foreach t $tracks {
 }
 
 gds write $out/$top.gds
-puts "ars_booster: [format %.2f $xmax] x [format %.2f [expr {$yc + 16.6}]] um, ties at $ties"
+puts "ars_booster: [format %.2f $xmax] x [format %.2f [expr {$yc + $ch}]] um, ties at $ties"
 quit -noprompt
