@@ -6,6 +6,10 @@ tcq: CLK pin fall to OUT at 1 mV overdrive, both signs, after calibration
 * falling to OUT crossing VDD/2, over ten decisions (five of each sign, cycles 37 to 46); a
 * decision that does not toggle OUT reads as more than 5 ns. (d_cosim's Icarus image runs once a
 * process, so the threshold and the overdrive share one transient.)
+* Paths of the decision that sets tcq_ns (they add up to it): clk_to_trk_ps CLK pin to TRK falling
+* (VDD/2); trk_to_bst_ps to TRKB_BST rising through half its swing (from its level at the CLK
+* edge to VDD); bst_to_lclk_ps to LCLK falling (VDD/2); lclk_to_oab_ps to |OA - OB| = VDD/2 in
+* the latch; oab_to_out_ps from there to the OUT pin (VDD/2).
 * The row wants the extracted core; until the core is drawn this is the schematic.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
@@ -46,6 +50,7 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d after_d sgn_d c9_d c8_d c7_d c6
 + [cal_a t5_a t4_a t3_a t2_a t1_a t0_a done_a after_a sgn_a c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .save v(clk) v(out) v(valid) v(done_a) v(after_a) v(vdac) v(vin)
+.save v(xtop.trk) v(xtop.trkb_bst) v(xtop.lclk) v(xtop.xcore.xlat.oa) v(xtop.xcore.xlat.ob)
 .control
 tran 5p 246n
 meas tran dn find v(done_a) at=70n
@@ -56,18 +61,57 @@ let bad = (dn lt vh) + (af lt vh)
 if bad gt 0
   echo "search not done, or the overdrive never started"
 end
+let dab = abs(v(xtop.xcore.xlat.oa) - v(xtop.xcore.xlat.ob))
 let worst = 0
+let pth = vector(5)
+let miss = 0
 let k = 37
 while k lt 47
   let tf = 11n + 5n*k + 2.4n
+* a measure that fails keeps its old value: each is cleared first and checked after
+  let tc = 0
+  let tt = 0
+  let tb = 0
+  let tl = 0
+  let tab = 0
+  let to = 0
   meas tran tc when v(clk)=$&vh fall=1 td=$&tf
   meas tran to when v(out)=$&vh cross=1 td=$&tf
-  let d = to - tc
-  let worst = (worst + d + abs(worst - d))/2
+  meas tran tt when v(xtop.trk)=$&vh fall=1 td=$&tf
+  meas tran vbl find v(xtop.trkb_bst) at=$&tc
+  let vbh = (vbl + vh*2)/2
+  meas tran tb when v(xtop.trkb_bst)=$&vbh rise=1 td=$&tc
+  meas tran tl when v(xtop.lclk)=$&vh fall=1 td=$&tc
+  meas tran tab when dab=$&vh rise=1 td=$&tl
+  let d = to - tc + 10n*(to eq 0)
+  if d gt worst
+    let worst = d
+    let pth[0] = tt - tc
+    let pth[1] = tb - tt
+    let pth[2] = tl - tb
+    let pth[3] = tab - tl
+    let pth[4] = to - tab
+    let miss = (tc eq 0) + (tt eq 0) + (tb eq 0) + (tl eq 0) + (tab eq 0) + (to eq 0)
+  end
   let k = k + 1
 end
 let tcq_ns = worst*1e9 + 10*bad
 echo "threshold_mv = $&vth_mv"
 echo "tcq_ns = $&tcq_ns"
+if miss gt 0
+  echo "a path edge of the worst decision was not found"
+else
+  let p_ps = pth*1e12
+  let p0 = p_ps[0]
+  let p1 = p_ps[1]
+  let p2 = p_ps[2]
+  let p3 = p_ps[3]
+  let p4 = p_ps[4]
+  echo "clk_to_trk_ps = $&p0"
+  echo "trk_to_bst_ps = $&p1"
+  echo "bst_to_lclk_ps = $&p2"
+  echo "lclk_to_oab_ps = $&p3"
+  echo "oab_to_out_ps = $&p4"
+end
 .endc
 .end

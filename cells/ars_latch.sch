@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ars_latch: pMOS-input StrongARM (the preamp outputs sit at 0.15..0.25 V), output inverters,
-an SR stage driven straight from OA/OB and SA/SB with a weak keeper that holds OUT through reset,
-VALID = a side has regenerated. LCLK high: reset (OA, OB to VSS, VALID low); LCLK low: evaluate.
+an SR stage driven from SA/SB (SAN/SBN) with a weak keeper that holds OUT through reset,
+VALID = a side has regenerated. LCLK high: reset (OA, OB to VSS and equalised, XA, XB equalised, VALID low); LCLK low: evaluate.
 OUT high when VOP > VON.} -400 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 220 470 0 0 {name=l33 lab=OB}
 C {lab_pin.sym} 180 500 0 0 {name=l34 lab=LCLK}
 C {lab_pin.sym} 220 530 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l36 lab=VSS}
-T {reset switches on OA, OB only: 0.2u clears them within the 2.5 ns reset; 0.5u cost about 60 ps at ss -40 C (drain load and the LCLK edge through its overlap). XA, XB are not reset: they fall through the cross pMOS to about |Vtp| and start there, not from ground} 660 490 0 0 0.2 0.2 {}
+T {reset switches on OA, OB only: 0.2u with the OA-OB equaliser clears them within the reset; 0.5u cost about 60 ps at ss -40 C (drain load and the LCLK edge through its overlap). XA, XB are not reset: they fall through the cross pMOS to about |Vtp| and start there, not from ground} 660 490 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MIAP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l45 lab=VDD}
@@ -96,6 +96,40 @@ C {lab_pin.sym} 1180 100 0 0 {name=l58 lab=OB}
 C {lab_pin.sym} 1220 130 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l60 lab=VSS}
 T {output inverters, equal on both sides so OA and OB carry the same load; SA, SB are high in reset; 0.8u nMOS: SA/SB fall is the timed edge, the rise has the reset} 1000 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MEQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l200 lab=OA}
+C {lab_pin.sym} 380 500 0 0 {name=l201 lab=LCLK}
+C {lab_pin.sym} 420 530 0 0 {name=l202 lab=OB}
+C {lab_pin.sym} 420 500 0 0 {name=l203 lab=VSS}
+T {OA-OB equaliser in reset: the winner's charge (and NT's, through its cross pMOS) leaves through both reset switches and lifts the loser, whose cross nMOS then pulls the winner down; without it the winner was still 0.12 V up at the next strobe (tcq, ss -40 C, 1.0 V) and the latch favoured the other sign by more than 10 mV} 660 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MEX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 0 {name=l204 lab=XA}
+C {lab_pin.sym} 180 -100 0 0 {name=l205 lab=LCLK}
+C {lab_pin.sym} 220 -70 0 0 {name=l206 lab=XB}
+C {lab_pin.sym} 220 -100 0 0 {name=l207 lab=VSS}
+T {XA-XB equaliser in reset: XA, XB settle near |Vtp| from where the last decision left them, only 0.5 to 0.6 V under VDD; 0.5u left about 0.3 mV between them at the strobe, enough for a wrong sign at 0.1 mV (blk_latch ss 1.08 V); 1u: none} 200 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MJAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} 1380 -300 0 0 {name=l209 lab=SA}
+C {lab_pin.sym} 1420 -270 0 0 {name=l210 lab=SAN}
+C {lab_pin.sym} 1420 -300 0 0 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MJAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -230 0 0 {name=l212 lab=SAN}
+C {lab_pin.sym} 1380 -200 0 0 {name=l213 lab=SA}
+C {lab_pin.sym} 1420 -170 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 1420 -200 0 0 {name=l215 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MJBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 0 {name=l216 lab=VDD}
+C {lab_pin.sym} 1380 300 0 0 {name=l217 lab=SB}
+C {lab_pin.sym} 1420 330 0 0 {name=l218 lab=SBN}
+C {lab_pin.sym} 1420 300 0 0 {name=l219 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MJBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 0 {name=l220 lab=SBN}
+C {lab_pin.sym} 1380 400 0 0 {name=l221 lab=SB}
+C {lab_pin.sym} 1420 430 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1420 400 0 0 {name=l223 lab=VSS}
+T {SAN, SBN: the OUT pull-downs' gates, one gate after SA/SB; 2u pMOS: the rise is the timed edge} 1400 460 0 0 0.2 0.2 {}
+
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MOP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l1000 lab=VDD}
@@ -104,10 +138,10 @@ C {lab_pin.sym} 1620 -270 0 0 {name=l1002 lab=OUT}
 C {lab_pin.sym} 1620 -300 0 0 {name=l1003 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l1004 lab=OUT}
-C {lab_pin.sym} 1580 -100 0 0 {name=l1005 lab=OA}
+C {lab_pin.sym} 1580 -100 0 0 {name=l1005 lab=SAN}
 C {lab_pin.sym} 1620 -70 0 0 {name=l1006 lab=VSS}
 C {lab_pin.sym} 1620 -100 0 0 {name=l1007 lab=VSS}
-T {OUT stage: up on SB falling (OB won), down on OA rising (OA won): both edges one gate after the decision; min L nMOS has the highest Vth, so the common-mode rise of OA and OB before they split barely turns it on} 1600 -400 0 0 0.2 0.2 {}
+T {OUT stage: up on SB falling (OB won), down on SAN rising (OA won). Nothing but the SA/SB inverters hangs on OA/OB: a gate there whose drain is OUT loads OA or OB by the last decision (1u on OA: a wrong sign at 0.1 mV after a decision of the same sign, blk_latch ss)} 1600 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MOBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l1008 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l1009 lab=SA}
@@ -115,7 +149,7 @@ C {lab_pin.sym} 2020 -270 0 0 {name=l1010 lab=OUTB}
 C {lab_pin.sym} 2020 -300 0 0 {name=l1011 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MOBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l1012 lab=OUTB}
-C {lab_pin.sym} 1980 -100 0 0 {name=l1013 lab=OB}
+C {lab_pin.sym} 1980 -100 0 0 {name=l1013 lab=SBN}
 C {lab_pin.sym} 2020 -70 0 0 {name=l1014 lab=VSS}
 C {lab_pin.sym} 2020 -100 0 0 {name=l1015 lab=VSS}
 T {OUTB stage, the mirror: OA and OB carry the same load} 2000 -400 0 0 0.2 0.2 {}

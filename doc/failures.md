@@ -30,8 +30,14 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   row decided as 1 then 0; the search found code 26 against 30; tcq read an 8 mV threshold at
   -40 C). Cause: the timing rework had dropped the reset switches of XA and XB, the input pair's
   drains, to save about 60 ps; they then started each evaluation from a level set by the previous
-  decision. blk_latch did not see it: its first decision is always of the other sign. Fix: XA and
-  XB reset again (0.2u): decide ss 0 wrong, code 30; tcq 1.18 / 1.19 ns (ss 1.08 V, -40 / 105 C).
+  decision. blk_latch did not see it: its first decision is always of the other sign. First fix:
+  XA and XB reset to VSS (0.2u): decide ss 0 wrong, code 30, but blk_latch with a prior decision of
+  the same sign (added for this) still gave 3 sign errors of 8 at ss (0.1 mV and +/-1 mV), and
+  LCLK to OA - OB 1.01 ns. Two more causes: the OUT pull-downs' gates sat on OA and OB, so their
+  load followed OUT (the last decision), and the winner's charge was still 0.12 V up on OA or OB at
+  the next strobe. Fix: OA-OB (0.3u) and XA-XB (1u) equalisers in reset, the OUT pull-downs gated
+  from SAN/SBN one inverter after SA/SB: blk_latch ss 0 sign errors of 8, LCLK to OA - OB 726 ps
+  worst of both priors, LCLK to OUT 1.03 ns at 1 mV.
 
 ## ars_shift (block bench blk_shift)
 
