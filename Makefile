@@ -40,7 +40,9 @@ BLOCK_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg
 .PHONY: crossings
 crossings: all
 	@set -e; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/ars_crossings.toml $$b --corner $$c; done; done
+	  case $$c in ss*) t=-40;; *) t=105;; esac; \
+	  signoff sim signoff/crossings/ars_crossings.toml $$b --corner $$c -j 1 --samples 0 --at temp=$$t; \
+	  done; done
 
 .PHONY: decide test unit clean
 # the main job: the decide bench at typical, printing its decisions

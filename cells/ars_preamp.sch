@@ -13,7 +13,7 @@ C {ipin.sym} -400 -220 0 0 {name=p5 lab=PB}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=VOP}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=VON}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MTAIL l=0.5u w=208u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail 150 uA: 26 of the bias cell's PB-diode 4 um fingers (w=8u l=0.5u ng=2 at 5 uA), 26 not 30 since the tail's Vsd (0.6 V) exceeds the diode's; wide for Vdsat about 0.1 V so Vsd >= 0.15 V holds at ss -40 C with the gates at VIN = VDD (R5); L=0.5u for output resistance at low Vsd} 260 -240 0 0 0.2 0.2 {}
+T {tail 120 uA: 26 of the bias cell's PB-diode 4 um fingers (w=8u l=0.5u ng=2 at 4 uA), 26 not 30 since the tail's Vsd (0.6 V) exceeds the diode's; wide for Vdsat about 0.1 V so Vsd >= 0.15 V holds at ss -40 C with the gates at VIN = VDD (R5); L=0.5u for output resistance at low Vsd} 260 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 220 -170 0 0 {name=l3 lab=CS}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=CS}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VGN}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VOP}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=CS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MLN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {VON load in triode, gate at VDD: w=2u l=1u, about 1.7 kOhm at tt; its resistance rises with temperature (mobility) and falls ss to ff} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MLN l=1.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VON load in triode, gate at VDD: w=2u l=1.3u, about 2.2 kOhm at tt, so the gain holds at the 120 uA tail (blk_preamp gain_a 3.48 tt, 3.74 ss, 3.55 ff); its resistance rises with temperature (mobility) and falls ss to ff} -60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=MN}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MLP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MLP l=1.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {VOP load: same as MLN} 340 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 170 0 0 {name=l17 lab=MP}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=RLN w=4e-6 l=1.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

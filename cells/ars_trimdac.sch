@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ars_trimdac: 6-bit binary-weighted pMOS current trim, each source steered to VOP (Tk = 1) or VON (Tk = 0), total current constant with code. The unit current is made here from PB: a replica weak-inversion pair at the main pair's current density, gates at GA and GA + dV, dV = I(PB copy) x R1, gives I1 - I2 = gm_rep dV; so the correction at the pins, 63 Iu / (a gm), is 63 dV / (a x 2 x 30) and does not move with temperature (second review, case 1).} -400 -1000 0 0 0.3 0.3 {}
-T {PB = the preamp tail's bias gate (from ars_bias); it sets the replica tail (5 uA) and the dV current (2.5 uA) here. T0..T5 = trim code, 0/VDD logic, T5 the MSB; complements made inside.} -400 -940 0 0 0.3 0.3 {}
+T {PB = the preamp tail's bias gate (from ars_bias); it sets the replica tail (4 uA) and the dV current (2 uA) here. T0..T5 = trim code, 0/VDD logic, T5 the MSB; complements made inside.} -400 -940 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -860 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -840 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -820 0 0 {name=p3 lab=PB}
@@ -19,13 +19,13 @@ C {opin.sym} -400 -680 0 0 {name=p10 lab=VOP}
 C {opin.sym} -400 -660 0 0 {name=p11 lab=VON}
 T {---- gm-tracking unit-current generator ----} 0 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MRT l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica tail 5 uA: one PB diode copy (same w, l, ng); 1/30 of the preamp tail} -60 -550 0 0 0.2 0.2 {}
+T {replica tail 4 uA: one PB diode copy (same w, l, ng); 1/30 of the preamp tail} -60 -550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=CR}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=MRA l=0.6u w=10.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica pair, gate at GA (about 0.2 V, so the pair keeps Vsd >= 0.25 V above the nMOS diodes): 2.5 uA on W/L 18, the main pair's density (75 uA on 533); L=0.6u doubles the area for sigma(Vos) about 0.9 mV against dV 21 mV; well on CR like the main pair} -360 -350 0 0 0.2 0.2 {}
+T {replica pair, gate at GA (about 0.2 V, so the pair keeps Vsd >= 0.25 V above the nMOS diodes): 2 uA on W/L 18, the main pair's density (60 uA on 533); L=0.6u doubles the area for sigma(Vos) about 0.9 mV against dV 21 mV; well on CR like the main pair} -360 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -430 0 0 {name=l5 lab=CR}
 C {lab_pin.sym} -320 -400 0 0 {name=l6 lab=GA}
 C {lab_pin.sym} -280 -370 0 0 {name=l7 lab=DA}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l10 lab=GB}
 C {lab_pin.sym} 220 -370 0 0 {name=l11 lab=DB}
 C {lab_pin.sym} 220 -400 0 0 {name=l12 lab=CR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MIR l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dV current about 3 uA: one 4 um finger of the PB diode (more than 2.5 uA at its 1 V Vsd), so dV follows the bench current} 540 -550 0 0 0.2 0.2 {}
+T {dV current about 2.4 uA: one 4 um finger of the PB diode (more than 2 uA at its 1 V Vsd), so dV follows the bench current} 540 -550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=GB}

@@ -125,7 +125,7 @@ proc ring_pad {rx y net} {
 # strips are its "drains", so that CS sits on the strap nearer the pair
 set row {
     CBLN cap   8 8    1  {VON VSS}
-    MLN  nmos  2 1    1  {MN VDD VSS VSS}
+    MLN  nmos  2 1.3  1  {MN VDD VSS VSS}
     RLN  rhigh 4 1.5  1  {VON MN VSS}
     MTAILL pmos 4 0.5 26 {VDD PB CS VDD}
     MDUML pmos 5 0.3  2  {CS CS CS CS}
@@ -140,7 +140,7 @@ set row {
     MDUMR pmos 5 0.3  2  {CS CS CS CS}
     MTAILR pmos 4 0.5 26 {VDD PB CS VDD}
     RLP  rhigh 4 1.5  1  {VOP MP VSS}
-    MLP  nmos  2 1    1  {MP VDD VSS VSS}
+    MLP  nmos  2 1.3  1  {MP VDD VSS VSS}
     CBLP cap   8 8    1  {VOP VSS}
 }
 set y0 0.0

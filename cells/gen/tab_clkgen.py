@@ -6,9 +6,9 @@ import sys; sys.path.insert(0, 'cells/gen')
 from mksch import sch, sym
 title = ('ars_clkgen: TRK = AND(CLK, CLK delayed by four inverters): it rises six gates after CLK, '
          'falls two gates after it (the sample instant stays close to the CLK pin); LCLK = NAND(!CLK, TRKB_BST): '
-         'rises with CLK, falls only once TRKB_BST itself is back high (review R2, F1: no sense inverters); PRE = NOR(CLK, NAND(VALID, '
-         'TRKB_BST)) buffered through PREB: PREB off two gates and PRE three gates after CLK '
-         'rises, TRK six gates after; never on while the booster is low. Gates on TRKB_BST see at most VDD - TRKB_BST (<= 1.40 V).')
+         'rises with CLK, falls only once TRKB_BST itself is back high (review R2, F1: no sense inverters); PRE = NOR(CD1, NAND(VALID, '
+         'TRKB_BST)) buffered through PREB, CD1 being CLK two inverters later: PREB off four gates and PRE five gates after CLK '
+         'rises, TRK six gates after, so the latch has reset while G is still held (review R3); never on while the booster is low. Gates on TRKB_BST see at most VDD - TRKB_BST (<= 1.40 V).')
 ports = [('VDD', 'io'), ('VSS', 'io'), ('CLK', 'in'), ('VALID', 'in'), ('TRKB_BST', 'in'),
          ('TRK', 'out'), ('LCLK', 'out'), ('PRE', 'out'), ('PREB', 'out')]
 n, p = 'nmos', 'pmos'
@@ -36,10 +36,10 @@ devs = [
  ('MX2P', p, ['X', 'TRKB_BST', 'VDD', 'VDD'], ('1u', '0.13u', 1), 'X high while TRKB_BST is low (Vsg up to 1.40 V)'),
  ('MX1N', n, ['X', 'TRKB_BST', 'NX', 'VSS'], ('1u', '0.13u', 1), 'X series nMOS on TRKB_BST, at the output: VALID is still high when TRKB_BST falls, so NX never floats on that edge; 1u: its overlap couples the 1.40 V TRKB_BST edge into X (ff stress: 1.46 V with 3u), and X has no timed edge here'),
  ('MX2N', n, ['NX', 'VALID', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'X series nMOS on VALID, at the rail'),
- ('MP1P', p, ['NP1', 'CLK', 'VDD', 'VDD'], ('2u', '0.13u', 1), 'PRN = NOR(CLK, X); CLK device at the rail: when NP1 floats, its CLK kick is shared with MP2P junctions (stress at ff)'),
- ('MCP1', n, ['VSS', 'NP1', 'VSS', 'VSS'], ('1u', '1u', 1), 'nMOS capacitor on NP1 (about 14 fF, inverted while NP1 is high): NP1 floats at VDD when CLK rises with X high (power-up, a metastable cycle) and MP1P kicked it 0.15 V over VDD (ff stress: 1.46 V across MP2P)'),
- ('MP2P', p, ['PRN', 'X', 'NP1', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS on X, at the output: PRN up once the latch has decided; loaded by MPB only'),
- ('MP1N', n, ['PRN', 'CLK', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PRN off one gate after CLK rises'),
+ ('MP1P', p, ['PRN', 'CD1', 'NP1', 'VDD'], ('2u', '0.13u', 1), 'PRN = NOR(CD1, X); NOR series pMOS on CD1, at the output: with CD1 at the rail, X rising first (VALID falling early) left NP1 floating at VDD for the CD1 edge to kick (blk_clkgen ff: 1.46 V across MP2P)'),
+ ('MCP1', n, ['VSS', 'NP1', 'VSS', 'VSS'], ('2u', '1u', 1), 'nMOS capacitor on NP1 (about 28 fF, inverted while NP1 is high): NP1 floats at VDD when X rises with CD1 high (VALID falling after PRE is off, as in the macro) or both rise together, and the edges kick it over VDD (blk_clkgen ff: 1.44 V with 1u, 1.41 V with 2u)'),
+ ('MP2P', p, ['NP1', 'X', 'VDD', 'VDD'], ('4u', '0.13u', 1), 'NOR series pMOS on X, at the rail: PRN up once the latch has decided; loaded by MPB only'),
+ ('MP1N', n, ['PRN', 'CD1', 'VSS', 'VSS'], ('2u', '0.13u', 1), 'PRN off one gate after CD1 rises: on CLK itself, PRE fell while LCLK rose and the latch reset kicked the floating G through the preamp (decide at ss: 5.2 % of the last input on the plates at the next track, a fixed 0.35 mV by the decision); from CD1 PRE holds G until the latch has reset (0.9 %)'),
  ('MP2N', n, ['PRN', 'X', 'VSS', 'VSS'], ('1u', '0.13u', 1), 'PRN off when VALID falls or TRKB_BST goes low'),
  ('MPBP', p, ['PREB', 'PRN', 'VDD', 'VDD'], ('8u', '0.13u', 2), 'PREB driver: two 20u precharge pMOS gates (~100 fF) and MPR; off (high) two gates after CLK rises'),
  ('MPBN', n, ['PREB', 'PRN', 'VSS', 'VSS'], ('4u', '0.13u', 1), 'PREB pull-down: precharge pMOS on'),

@@ -99,6 +99,24 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   Still out by about 0.12 ns: the latch's regeneration at about 1.7 mV (0.9 ns) and the CLK buffer,
   booster release and sense (0.56 ns to the strobe) dominate. Listed in signoff/pending.
 
+- **Stress 1.442 V at ss -40 C 1.32 V in the booster** (blk_booster at that crossing): TRK's
+  edge overshoot carried through to the stack. Fix: C1 and C2 28u x 28u; 1.416 V at ss and ff at
+  both temperature ends on the schematic (blk_booster), 1.397 V extracted at ss_cold_1v32; the
+  schematic at that crossing still reads 1.440 V (crossings table, doc/crossings.md).
+- **A kicked past its rail by the TRKB_BST edge** (stress in blk_booster). Fix: a hold-up pMOS MAH
+  on A gated by TRKB_BST, MAIP 6u and MAIN 12u. A smaller S8A (the second pull-up on TRKB_BST)
+  was tried and left out: the release slowed.
+- **The kit's stdcell buffer in a configuration of kind analog**: blk_booster drives TRK through a
+  sg13g2_buf_4, which the analog configuration did not know as a cell. Fix: the kit's stdcell
+  SPICE comes in through [spice] include in signoff/ars_core.toml.
+- **A layout fault that edits only the netlist is not a layout fault**: the substrate-tie fault
+  must edit the layout script (layout/ars_booster.tcl), so that DRC, LVS and the rule bench see it.
+- **Extraction costs the booster swing, speed and power** (blk_booster, tt: schematic swing
+  settled 1.345 V, TRKB_BST low 0.5 ns after TRK rises, 103 uW; extracted 1.312 V, 0.9 ns, 145
+  uW). Cause: about 130 fF of wiring on the internal nodes A, B, B2, M1 and the cap plates, which
+  the drivers charge every cycle. The macro's power row rose from 0.581 mW (schematic booster) to
+  0.628 mW (power, tt, frozen 6d77677): the row is missed; see signoff/pending.
+
 ## Whole macro (decide, tcq, stress, offset_trim)
 
 - **Stress 1.485 V at ff in the latch's NAND SR** (stress, ff: d-s of the stacked nMOS). Cause: the
@@ -130,6 +148,37 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   mode the plate differential at the track start is fitted as isi * VD + offset over the nine
   judged cycles; isi_pct is the worst slope, plate_offset_mv the static part (scratch copies of
   decide with XA, XB reset: ss 2.65 %, ff 1.17 %; the old reading gave 2.89 % at ss).
+
+- **isi_pct 5.15 % at ss after the latch rework** (decide ss, frozen 6d77677; 2.65 % with the
+  latch before it). Read in a copy of that run with the latch and plate nodes saved (cycles 38 to
+  43): the plate differential at the next track start sits at -0.71 or -0.31 mV by the sign of the
+  last decision, opposite to it. It appears after PRE has fallen (0.42 ns after CLK rises): LCLK
+  rises only 30 ps before that, and the latch's reset (OA from VDD to 0 through the 0.2u reset
+  switch, about 0.9 ns; XA - XB still 69 mV apart at the track start) kicks VOP and VON, and
+  through the pair's gate-drain capacitance the floating gates and plates. Tried: an nMOS 4u
+  between VOP and VON while PRE is high (in a copy of ars_top): 6.12 %, worse, not taken. At the
+  next strobe the gate differential moves by about 0.1 mV with the previous decision's sign
+  (about 2 % of the input, same sign), so most of what the row reads at the track start is the
+  reset's transient on floating nodes. Fix: PRE ends from CD1 (CLK two inverters later) instead
+  of CLK, so the precharge outlasts the latch's reset kick: isi_pct 1.50 % at ss 1.08 V, 2.32 % at
+  ss 1.32 V (no row), 1.71 % at ss 1.0 V (decide, the clkgen change and RTOP 24u, on 6d77677).
+- **The first PRE-from-CD1 put 1.456 V across the PRE NOR's stack at ff** (blk_clkgen): with the
+  CD1 device at the rail, X rising first left NP1 floating at VDD for the CD1 edge to kick; the
+  pull-down alone on CD1 gave 1.49 V (PRN floated). Fix: the stack swapped (X device at the rail,
+  CD1 at the output) and MCP1 2u: 1.413 V (1u: 1.438 V).
+- **blk_clkgen's VALID stand-in falls 50 ps after CLK rises**, where the macro's latch drops VALID
+  about 1.15 ns after it at ss, so the bench's pre_trk_gap_ps was PRE ended through X, not through
+  CLK. A seventh cycle with VALID late measures the CLK path (pre_trk_gap_late_ps). It also shows
+  X - NX at 1.46 V at tt when VALID falls while TRKB_BST is low (the first cut's X NAND too): the
+  bench's case, not yet seen in the macro's stress bench; listed in signoff/pending (crossings).
+- **Pair margin 25.2 mV at ff 105 C against 30 mV** (decide ff). Fix: RTOP 25u -> 24u, S0 from
+  0.44 to 0.455 VDD (VR up 3.6 mV at ss, 13.5 mV at ff): 32.9 mV; the tail's Vsd at ss 0.267 V in
+  blk_preamp (0.15 V needed).
+- **Power 0.628 mW at tt against 0.6 mW** once the booster was extracted (power, tt, frozen
+  6d77677: booster 171 uW in the macro). Fix: the preamp tail and every PB mirror at 0.8 of their
+  current (ars_bias MNPB 2u, MNVR 0.8u so the VR replica keeps the pair's density) and the load
+  nMOS MLN/MLP L 1u -> 1.3u, so the gain holds (blk_preamp gain_a 3.48 tt, 3.74 ss, 3.55 ff against
+  3.44, 3.86, 3.41; tail 118 uA at tt): power 0.579 mW (power tt); decide ss and ff 0 wrong.
 
 ## CI time (F9)
 
