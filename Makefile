@@ -73,7 +73,7 @@ build/gen/ars_%.sch: cells/gen/tab_%.py cells/gen/mksch.py
 # the drawn leaves of ars_core: one Magic Tcl script a leaf, placing the kit's device generators;
 # the preamp's rhigh gets the markers that Magic's GDS lacks (EXTBlock, nSD). PNG views for doc/.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := ars_shiftpair ars_preamp ars_booster
+LEAVES := ars_shiftpair ars_preamp ars_booster ars_latch
 .PHONY: layout layout-png
 all: layout
 layout: $(LEAVES:%=build/layout/%.gds)

@@ -197,13 +197,6 @@ C {lab_pin.sym} 2420 130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2420 100 0 0 {name=l108 lab=VSS}
 T {VALID = NAND(SA, SB): high once either side has regenerated; drives clkgen (PRE) and a buffer} 2400 -400 0 0 0.2 0.2 {}
 
-C {capa.sym} 800 300 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 270 0 0 {name=l109 lab=OA}
-C {lab_pin.sym} 800 330 0 0 {name=l110 lab=VSS}
-C {capa.sym} 1000 300 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 270 0 0 {name=l111 lab=OB}
-C {lab_pin.sym} 1000 330 0 0 {name=l112 lab=VSS}
-T {wire-load estimates on the regeneration nodes} 800 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MCV l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2380 300 0 0 {name=l122 lab=NV}

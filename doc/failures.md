@@ -39,6 +39,31 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   from SAN/SBN one inverter after SA/SB: blk_latch ss 0 sign errors of 8, LCLK to OA - OB 726 ps
   worst of both priors, LCLK to OUT 1.03 ns at 1 mV.
 
+## ars_latch layout (layout/ars_latch.tcl; blk_latch on the extracted leaf)
+
+- **Metal shorts on the first build** (VDD, VSS, LCLK, OUT, OUTB, XA and XB one net). Cause: MEX's
+  Metal3 ring pad touched the XA/XB stubs. Fix: ring pads at the corner away from the stubs.
+- **About 215 DRC errors at the small devices and the MEQ/MEX stack** (M1, V1, M2, M3, V3, pSD).
+  Cause: the generator's guard ring 0.4 um from the active left no room for the Metal1 strips and
+  their Via1 (and its origin sits off the active's centre when a gate contact is left out). Fix:
+  the ring 0.65 um farther out on devices under 1 um wide, Metal2 strips trimmed, Via3 pads 0.4 um,
+  bars 0.15 um longer: DRC 0, LVS match (signoff run signoff/ars_core.toml).
+- **The extracted latch chose OB at +10 mV and at -10 mV.** Cause: the wiring was not a mirror
+  image (in an ABBA pair XA's bar ran beside VOP's; OA and OB on different levels with different
+  drops, 0.2 fF apart to NT). Fix: a mirror-image layout; the pair D AAAA BBBB D (interdigitated,
+  not common-centroid: an ABBA pair cannot be wired as a mirror image; centroids 2.7 um apart),
+  OA/OB crossing over on Metal4/Metal5 at one height, a 0.08 um trim on OB's track: +/-0.1 mV
+  decided right after both priors at tt, ss and ff (hand runs of blk_latch).
+- **VON kicked 0.6 mV more than VOP when the latch fired**: VON's port track ran 0.07 fF longer
+  over MCV. Fix: the VOP and VON tracks end at the pair's columns.
+- **max_terminal_v 1.51 V at ff**: OUT, VALID and NV side by side (10 fF), VALID's fall at reset
+  pulled OUT to -0.15 V. Fix: 1.2 um gaps: 1.447 V.
+- **Decision time 1579 ps at ss against 1200 ps** (row latch_tdec_drawn; schematic 980 ps).
+  Cause: the two rows and a channel put about 28 fF of wiring on OA and OB each (3 fF estimated)
+  and 11.6 fF on XA and XB. Not fixed: it needs a compact core with the cross-coupled devices
+  wired locally; listed in signoff/pending. Until then the whole-macro rows simulate the latch's
+  schematic (no layout key in signoff/ars.toml).
+
 ## ars_shift (block bench blk_shift)
 
 - **ISI 2.7 % at tt and 5.4 % at ss** with Cb 0.87 pF and a w=2u reset switch. Cause: the charge on
