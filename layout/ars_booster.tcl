@@ -182,7 +182,9 @@ set xn_end [expr {$x + 0.36}]
 # between B and VSHIFT: TRK and BB rise while AN is held high only weakly, and beside it they
 # kicked it 0.17 V over VDD (ff -40 C)
 set tracks {VSS W4 NA1 B2 M1 T2 BBS BB A TRK AB B AN VSHIFT T1 TRKB_BST NB1 VDD}
-set wide {VSS VDD VSHIFT T1 M1 T2 B2 TRKB_BST}
+# TRKB_BST is a logic-width track: each fF on it costs about 2 mV of swing (it starts each track
+# phase at VDD) and it carries only the load's charge; T1, T2 and B2 at 0.3 um saved nothing
+set wide {VSS VDD VSHIFT T1 M1 T2 B2}
 # 0.4 um between two wide tracks; a logic track keeps 0.9 um to its neighbours, which halves
 # the coupling that made most of its wiring (the first drawing's A had 7 fF to each neighbour)
 set y [expr {$ntop + 1.2}]
@@ -204,7 +206,7 @@ set ych_top [expr {$y + 0.8}]
 set row_p {
     S2A  4 1 T1 AN VDD VDD
     S2   4 1 T1 AB VDD VDD
-    S5P  6 2 M1 TRKB_BST T2 T2
+    S5P  4 2 M1 TRKB_BST T2 T2
     MAIP 6 2 A AN VDD VDD
     MAH  2 1 A TRKB_BST VDD VDD
     S8   12 3 TRKB_BST A VDD VDD
@@ -226,7 +228,7 @@ foreach {name w nf d gn s b} $row_p {
 set xp_end $x
 
 # ---- capacitors: C1 (T1 over M1) and C2 (T2 over B2) side by side, 3 um apart ----
-set cw 28
+set cw 34
 set ch [expr {$cw / 2.0 + 0.6}]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cw]
 load $top
@@ -290,8 +292,9 @@ plate_drop [expr {$xc(C2) - 8.0}] T2 $yt_in 1
 plate_drop [expr {$xc(C2) + 8.0}] B2 $yb_in 0
 
 # ports run to the left edge, where their labels sit; inner nets (labelled for the benches'
-# probes) end at their last connection
-set ports {VDD VSS VSHIFT TRK TRKB_BST}
+# probes) and TRKB_BST end at their last connection (TRKB_BST's label at its left end: narrowed
+# and cut short, its track lost 2.7 fF, about 5 mV of swing)
+set ports {VDD VSS VSHIFT TRK}
 foreach t $tracks {
     set h [expr {$tw_($t) / 2.0}]
     set xl [expr {$t in $ports ? 0.5 : [tcl::mathfunc::min {*}$span($t)] - 0.3}]

@@ -142,6 +142,19 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   the drivers charge every cycle. The macro's power row rose from 0.581 mW (schematic booster) to
   0.628 mW (power, tt, frozen 6d77677): the row is missed; see signoff/pending.
 
+- **The extracted booster's swing under 1.30 V with bcs passives** (blk_booster: 1.281 V at
+  ff_hot_1v08, 1.286 V at ss_bcs) **and in the macro** (stress at ss and ff: 1.29 V, startup never
+  settled, the startup row missed). Cause: the 28u caps were sized on the schematic; extraction
+  adds about 21 fF on TRKB_BST (about 1.8 mV of swing a fF; the internal nodes cost little) and
+  the bcs cap_cmim is about 10 % smaller; the macro loads TRKB_BST more than blk_booster (the
+  clkgen's gates and the shifter pair's wiring: 0.04 to 0.05 V less swing). Attempts: C 30u with
+  the TRKB_BST track trimmed (1.305 V at ff_hot_1v08); 31u with T1, T2, B2 tracks narrowed
+  (nothing gained, kept 0.6 um); 31u, TRKB_BST track 0.3 um ending at its last tap (-2.7 fF), S5P
+  4u (blk_booster >= 1.314 V at every crossing but the macro still 1.29 V at ss and ff); 34u:
+  the macro 1.311 to 1.336 V, startup 2 cycles at ss and 0 at ff (stress, tree 0070697 with
+  this booster and trim DAC), blk_booster peak 1.393 V and max_terminal 1.425 V at ss_cold_1v32
+  (over the 1.42 V budget, under the row).
+
 ## Whole macro (decide, tcq, stress, offset_trim)
 
 - **Stress 1.485 V at ff in the latch's NAND SR** (stress, ff: d-s of the stacked nMOS). Cause: the
@@ -204,6 +217,25 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   current (ars_bias MNPB 2u, MNVR 0.8u so the VR replica keeps the pair's density) and the load
   nMOS MLN/MLP L 1u -> 1.3u, so the gain holds (blk_preamp gain_a 3.48 tt, 3.74 ss, 3.55 ff against
   3.44, 3.86, 3.41; tail 118 uA at tt): power 0.579 mW (power tt); decide ss and ff 0 wrong.
+
+- **Trim searches that failed at ss** (offset_trim, c5c3e35: samples 3, 9 and 10 ended at the
+  edge of the residual's +/-16 mV search, so offset_trimmed had no value). Cause: the DAC's full
+  scale varies 13 to 40 mV from sample to sample (its replica pair's offset against a 5 to 6 mV
+  dV), so some samples could not reach their offset (the untrimmed offset's sigma is about 7 mV,
+  not the first cut's 3.4 mV; the same in a copy with the first cut's latch, sample 10 at tt:
+  17.25 against 19.25 mV, so the latch is not its cause). Fix: Iu 1.6 times (MN6 8:1, MP3 ten
+  units): ss sample 3 residual 0.94 mV (untrimmed -7.75, range 41 mV), tt sample 10 1.56 mV
+  (range 38 mV). The step is then 1.2 to 1.3 mV, over the plan's 0.8 mV (F4): listed. The held
+  code's residual stays large where the code is far from mid scale (12 mV at both samples: the
+  DAC's correction grows 1.5 to 1.8 times from the trim temperature to 105 C there): listed
+  with offset_held_temp. The replica pair's spread is the next attempt (a larger pair and dV
+  about 15 mV; a larger pair alone slows the replica's gate node after a supply ramp).
+- **Power-up at ss: code 60 against 31** (powerup, ss, 4:1 and 8:1 alike). Read in a copy of the
+  ramped run with the DAC nodes saved: the replica tail node CR, with the replica pair's n-wells
+  on it, charges from 3.2 uA and reaches its level only about 45 ns after the ramp starts; the
+  DAC current appears at about 50 ns and PD settles by about 80 ns, after the first trial (48.5
+  ns). Not fixed: a start-up path on CR or a counted hold-off of start in ars_cal (which moves
+  every bench's schedule) is the next attempt; listed.
 
 ## CI time (F9)
 
