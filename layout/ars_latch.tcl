@@ -1,10 +1,14 @@
 # ars_latch layout: kit device generators in two rows around a channel of Metal3 tracks, a mirror
 # image about the centre line, the A side (OA, XA, SA) left and the B side right: the latch decides
-# on 0.1 mV, so OA and OB, XA and XB, VOP and VON see the same wiring to within a few aF. Upper row:
-# the input pair (one ten-finger device on NT, D A A A A B B B B D), then the cross pMOS, the
-# inverters on OA/OB, the tail halves and the logic pMOS. Lower row: the equaliser MEQ over MEX on
-# the centre line, then the cross nMOS, the resets and the logic nMOS. Every device in its own
-# guard ring (substrate ties within 2 um of each N+). Run from the project root:
+# on 0.1 mV, so OA and OB, XA and XB, VOP and VON see the same wiring to within a few aF. The core
+# in the middle: upper row the input pair (one ten-finger device on NT, D A A A A B B B B D), the
+# cross pMOS, the inverters on OA/OB and the tail halves; lower row the equaliser MEQ over MEX on
+# the centre line, the cross nMOS, the resets and the inverters' nMOS. The logic (VALID NAND first,
+# then the SAN inverters, the OUT stage and keepers) beyond it on both sides, fed by SA and SB, on
+# the channel's levels where the core's tracks end; OUT, OUTB, VALID and NV cross over the core's
+# upper row. Every device in its own guard ring (substrate ties within 2 um of each N+). OA and OB
+# carry 19.8 fF of wiring each (28.5 fF in two rows of core and logic mixed; 3 fF of it between OA
+# and OB); the decision time on the extracted leaf goes mostly with it. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ars_latch.tcl
 set top ars_latch
 set out build/layout
@@ -86,7 +90,9 @@ proc device {name type cx cy w l nf {align centre} {small 0} {gdir 1} {extra {}}
 # column a net, cpitch apart; records {net x ylo yhi layer} in ::drops. e: the net on the even
 # strips as seen from the right half (strip 0 inner), o: odd strips, g: gate, b: the ring.
 set cpitch 0.9
-proc wire_device {dv side dlayer e g o b} {
+# the first drop column, from the ring's centre line
+set coff 1.0
+proc wire_device {dv side dlayer e g o b {first ""}} {
     dict with dv {}
     set p [expr {$l + 0.38}]
     set x0 [expr {$cx - $nf * $p / 2.0}]
@@ -158,6 +164,7 @@ proc wire_device {dv side dlayer e g o b} {
     set rx [expr {$cx + $side * $fx}]
     lappend stubs [ring_pad $rx [expr {$small ? $cy - $gdir * ($fy - 0.35) : $cy - $fy + 0.35}] $b $side]
     set nets {}
+    if {$first ne ""} { set order [concat $first $order] }
     foreach n $order {
         if {$n ni $nets && [lsearch -index 0 $stubs $n] >= 0} { lappend nets $n }
     }
@@ -167,7 +174,7 @@ proc wire_device {dv side dlayer e g o b} {
         set ab [lmap i $io {lindex $nets $i}]
         set nets [concat [lindex $ab 0] [lsearch -all -inline -not -regexp $nets {^O[AB]$}] [lindex $ab 1]]
     }
-    set xd [expr {$cx + $side * ($fx + 0.6 + 0.9)}]
+    set xd [expr {$cx + $side * ($fx + $::coff)}]
     set cutv [expr {$dlayer eq "m2" ? "via2" : "via3"}]
     foreach net $nets {
         set ylo 1e9; set yhi -1e9
@@ -196,14 +203,18 @@ set xc 0.0
 
 # ---- lower row (nMOS, on VSS), centre outward; nets as seen on the right (B) side: e g o ----
 # name_left name_right w l nf  e g o (left)  e g o (right)
-set row_n {
+# the core (OA, OB) first, then the logic beyond the core's upper row
+set row_nc {
     MN1  MN2  2   0.3  2  {VSS OB OA}     {VSS OA OB}
     MR1  MR2  0.2 0.13 1  {OA LCLK VSS}   {OB LCLK VSS}
     MIAN MIBN 0.8 0.13 1  {SA OA VSS}     {SB OB VSS}
+}
+# the VALID NAND first: SA to VALID is the decision's path
+set row_nl {
+    MVN1 MVN2 1   0.13 1  {VALID SA NV}   {NV SB VSS}
     MJAN MJBN 0.5 0.13 1  {SAN SA VSS}    {SBN SB VSS}
     MON  MOBN 1   0.13 1  {OUT SAN VSS}   {OUTB SBN VSS}
     MKBN MKN  0.3 0.3  1  {OUTB OUT VSS}  {OUT OUTB VSS}
-    MVN1 MVN2 1   0.13 1  {VALID SA NV}   {NV SB VSS}
 }
 
 # centre: MEQ (OA | OB) over MEX (XA | XB), gates on LCLK joined by one Metal4 column up the
@@ -264,7 +275,7 @@ dict with dx {
     set fxc [expr {max($fx, $fxq)}]
 }
 foreach side {-1 1} stubs [list $stubsL $stubsR] {
-    set xd [expr {$xc + $side * ($fxc + 0.6 + 0.9)}]
+    set xd [expr {$xc + $side * ($fxc + $coff)}]
     foreach net [expr {$side < 0 ? {OA XA VSS} : {OB XB VSS}}] {
         set ylo 1e9; set yhi -1e9
         foreach st $stubs {
@@ -278,52 +289,92 @@ foreach side {-1 1} stubs [list $stubsL $stubsR] {
         set xd [expr {$xd + $side * $cpitch}]
     }
 }
-set d0 [expr {$fxc + 0.6 + 0.9 + 2 * $cpitch + 0.15 + 0.8}]
+set d0 [expr {$fxc + $coff + 2 * $cpitch + 0.15 + 0.8}]
 set dist(-1) $d0
 set dist(1) $d0
-foreach {nl nr w l nf netl netr} $row_n {
-    set small [expr {$w < 1.0}]
-    foreach side {-1 1} name [list $nl $nr] nets [list $netl $netr] {
-        set hw [expr {$nf * ($l + 0.38) / 2.0 + 0.8}]
-        set cx [expr {$xc + $side * ($dist($side) + $hw)}]
-        set dv [device X$name sg13_lv_nmos $cx 0.0 $w $l $nf centre $small 1]
-        set ext [wire_device $dv $side m2 {*}$nets VSS]
-        set dist($side) [expr {$ext + 0.8}]
-        set ntop [expr {max($ntop, [dict get $dv ymax] + 0.2)}]
-        set nbot [expr {min($nbot, [dict get $dv ymin] - ($small ? 1.3 : 0))}]
+# the inverters on OA and OB: their OA (OB) column next to the device, so that OA's tracks end
+# there, then the supply's between it and SA's (SB's): SA, which falls as OA rises, had 1.7 fF to
+# OA with its column beside OA's (0.67 fF so)
+array set firstnet {MIAN {OA VSS} MIBN {OB VSS} MIAP {OA VDD} MIBP {OB VDD}}
+proc place_row {table type cy align gdir dlayer distv} {
+    upvar $distv dist
+    set ylo 1e9; set yhi -1e9
+    foreach {nl nr w l nf netl netr} $table {
+        set small [expr {$w < 1.0}]
+        foreach side {-1 1} name [list $nl $nr] nets [list $netl $netr] {
+            if {$name eq ""} continue
+            set hw [expr {$nf * ($l + 0.38) / 2.0 + 0.8}]
+            set cx [expr {$::xc + $side * ($dist($side) + $hw)}]
+            set dv [device X$name $type $cx $cy $w $l $nf $align $small $gdir]
+            if {[llength $nets] == 3} { lappend nets VSS }
+            set f [expr {[info exists ::firstnet($name)] ? $::firstnet($name) : ""}]
+            set ext [wire_device $dv $side $dlayer {*}$nets $f]
+            set dist($side) [expr {$ext + 0.8}]
+            if {$side > 0} {
+                # the two halves in mirror-image slots (a device of one net fewer on one side
+                # gets the other's width): SA's and SB's tracks the same length
+                set dm [expr {max($dist(-1), $dist(1))}]
+                set dist(-1) $dm
+                set dist(1) $dm
+            }
+            # a small device's strips leave its ring away from the channel (gdir: up to it)
+            set ylo [expr {min($ylo, [dict get $dv ymin] - ($small && $gdir > 0 ? 1.3 : 0.2))}]
+            set yhi [expr {max($yhi, [dict get $dv ymax] + ($small && $gdir < 0 ? 1.3 : 0.2))}]
+        }
     }
+    return [list $ylo $yhi]
 }
-set xn_l [expr {$xc - $dist(-1)}]
-set xn_r [expr {$xc + $dist(1)}]
+lassign [place_row $row_nc sg13_lv_nmos 0.0 centre 1 m2 dist] ylo yhi
+set ntop [expr {max($ntop, $yhi)}]
+set nbot [expr {min($nbot, $ylo)}]
+array set dist_nc [array get dist]
 
-# ---- channel: one Metal3 track a level, supplies 0.6 um wide ----
+# ---- channel: one Metal3 track a level, supplies 0.6 um wide, signals 0.2 um (sw) ----
 # The latch decides on a fraction of a millivolt, so OA and OB (and XA, XB) are mirror images:
 # every level holds a net that is its own mirror image (over a span symmetric about the centre
 # line) or a pair A|B, A's track on the left and B's, its mirror image, on the right. OA's
-# connections on the left go to OA|OB, those on the right to OB2|OA2 1.8 um higher, and OB's
+# connections on the left go to OA|OB, those on the right to OB2|OA2 1.7 um higher, and OB's
 # likewise; the two levels are joined in the middle by a crossover (below). NT and LCLK, which
 # move as the latch fires, at the top and the bottom of the channel.
-set tracks {LCLK NV OUT VALID OUTB SAN|SBN SA|SB VSS OA|OB OB2|OA2 VDD XA|XB VOP|VON NT}
+# The logic (left and right of the core) shares the core's levels over other spans: a level holds
+# nets left to right, each within its span. OUT, OUTB, VALID and NV, which cross the middle, have
+# a track on each side (OUT< left, OUT> right) joined by a bridge over the core's upper row. OUT,
+# OUTB, VALID and NV swing the whole supply: their levels at least 1.2 um apart (at 0.5 um,
+# VALID's fall at reset took OUT 0.15 V under VSS at ff, through 10 fF).
+set tracks {LCLK VSS OUT<|OA|OB|OUTB> OUTB<|OB2|OA2|OUT> VDD SA|SB VALID<|XA|XB|VALID>
+            SAN|VOP|VON|SBN NV<|NT|NV>}
+set bridged {NV OUT VALID OUTB}
+# OA's and OB's levels apart from the supplies' (lateral capacitance)
+set gap_o 1.0
+# the first level over the lower row
+set gap_n 0.8
 set wide {VSS VDD NT}
-set y [expr {$ntop + 1.2}]
-set prev ""
-foreach lv $tracks {
-    set nets [split $lv |]
-    set tw [expr {[lindex $nets 0] in $wide ? 0.6 : 0.3}]
-    # OUT, VALID and OUTB run the whole width and swing the whole supply: 1.2 um apart (at 0.5 um,
-    # VALID's fall at reset took OUT 0.15 V under VSS at ff, through 10 fF)
-    set gap 0.5
-    if {$lv eq "OB2|OA2"} { set gap 1.5 }
-    if {$lv in {OUT VALID OUTB SAN|SBN}} { set gap 1.2 }
-    if {$prev ne ""} { set y [expr {$y + $gap}] }
-    foreach t $nets {
-        set ty($t) [expr {$y + $tw / 2.0}]
-        set tw_($t) $tw
+# the signals' drops and tracks at the metals' minimum width, 0.2 um (their vias keep 0.3 um pads)
+set sw 0.2
+proc levels {tracks y} {
+    set prev ""
+    foreach lv $tracks {
+        set nets [split $lv |]
+        set tw $::sw
+        foreach t $nets { if {$t in $::wide} { set tw 0.6 } }
+        set gap [expr {$lv eq "OUTB<|OB2|OA2|OUT>" ? 1.5 : ($lv in {OUT<|OA|OB|OUTB> VDD} ? $::gap_o : 0.5)}]
+        if {$prev ne ""} { set y [expr {$y + $gap}] }
+        foreach t $nets {
+            set ::ty($t) [expr {$y + $tw / 2.0}]
+            set ::tw_($t) [expr {$t in $::wide ? 0.6 : $::sw}]
+        }
+        set y [expr {$y + $tw}]
+        set prev $lv
     }
-    set y [expr {$y + $tw}]
-    set prev $lv
+    return $y
 }
-set ych_top [expr {$y + 1.2}]
+set ych_top [expr {[levels $tracks [expr {$ntop + $gap_n}]] + 1.2}]
+foreach {a b} {OUT VALID OUT OUTB OUTB VALID VALID NV} {
+    foreach d {< >} {
+        set g [expr {abs($ty($a$d) - $ty($b$d)) - 0.3}]
+        if {$g < 1.2} { error "$a and $b $g um apart" }
+    }
+}
 # the crossover: OA from the end of its left track (-g) up to OA2 (from +g2) on Metal4, OB from
 # the end of its right track (+g) up to OB2 (from -g2) on Metal5 over it: both cross at ym, the
 # middle of the two levels, and each path is the other's mirror image but for its metal. (OA and
@@ -331,7 +382,7 @@ set ych_top [expr {$y + 1.2}]
 # 0.002 fF more than OA, which put the decision at tt 0.1 mV off.) The Metal4 and Metal5 columns
 # 0.6 um apart, not over each other (1.6 fF between OA and OB when they overlapped).
 set g 1.0
-set ob_trim 0.08
+set ob_trim 0.115
 set g2 [expr {$g + 0.6}]
 set y1 $ty(OA)
 set y2 $ty(OA2)
@@ -431,46 +482,74 @@ foreach s {-1 1} {
 }
 
 # name_left name_right w l nf  e g o b (left)  e g o b (right)
-set row_p {
+set row_pc {
     MP1  MP2  2.5 0.13 2  {XA OB OA NT}      {XB OA OB NT}
     MIAP MIBP 1.2 0.13 1  {SA OA VDD VDD}    {SB OB VDD VDD}
-    MTL  MTR  4   0.13 2  {VDD LCLK NT VDD}  {VDD LCLK NT VDD}
+    MTL  MTR  2   0.13 4  {VDD LCLK NT VDD}  {VDD LCLK NT VDD}
+}
+set row_pl {
+    MVP1 MVP2 1   0.13 1  {VALID SA VDD VDD} {VALID SB VDD VDD}
     MJAP MJBP 2   0.13 1  {SAN SA VDD VDD}   {SBN SB VDD VDD}
     MOBP MOP  3   0.13 1  {OUTB SA VDD VDD}  {OUT SB VDD VDD}
     MKBP MKP  0.3 0.3  1  {OUTB OUT VDD VDD} {OUT OUTB VDD VDD}
-    MVP1 MVP2 1   0.13 1  {VALID SA VDD VDD} {VALID SB VDD VDD}
     {}   MCV  1   1    1  {}                 {VDD NV VDD VDD}
 }
 set d0 [expr {$pfx + 2.7 + 0.15 + 0.8}]
 set dist(-1) $d0
 set dist(1) $d0
 set ptop [dict get $dp ymax]
-foreach {nl nr w l nf netl netr} $row_p {
-    set small [expr {$w < 1.0}]
-    foreach side {-1 1} name [list $nl $nr] nets [list $netl $netr] {
-        if {$name eq ""} continue
-        set hw [expr {$nf * ($l + 0.38) / 2.0 + 0.8}]
-        set cx [expr {$xc + $side * ($dist($side) + $hw)}]
-        set dv [device X$name sg13_lv_pmos $cx $ych_top $w $l $nf bottom $small -1]
-        set ext [wire_device $dv $side m4 {*}$nets]
-        set dist($side) [expr {$ext + 0.8}]
-        set ptop [expr {max($ptop, [dict get $dv ymax] + ($small ? 1.3 : 0))}]
+lassign [place_row $row_pc sg13_lv_pmos $ych_top bottom -1 m4 dist] ylo yhi
+set ptop [expr {max($ptop, $yhi)}]
+# the bridges: a Metal4 column a net at each side of the core, Metal3 over the core's upper row.
+# OUT and OUTB are each other's mirror images (OUT's column and level on the left are OUTB's on the
+# right): SA and SB then see OUT and OUTB, which hold the last decision, alike (with OUT at one
+# level on both sides, SA had 0.29 fF to OUT and SB 0.87 fF).
+set k 0
+foreach s {-1 1} { set dist($s) [expr {max($dist($s), $dist_nc($s)) + 0.15}] }
+set colorder(-1) $bridged
+set colorder(1) [string map {OUTB OUT OUT OUTB} $bridged]
+foreach net $bridged {
+    set yb [expr {$ptop + 1.0 + $k * 1.5}]
+    set xe {}
+    foreach s {-1 1} d {< >} {
+        set xb [expr {$xc + $s * ($dist($s) + 0.9 * [lsearch $colorder($s) $net])}]
+        set yt $ty($net$d)
+        rect m4 [expr {$xb - $sw / 2}] [expr {min($yt, $yb) - 0.15}] [expr {$xb + $sw / 2}] [expr {max($yt, $yb) + 0.15}]
+        cut via3 m3 m4 $xb $yb 0.2 0.3
+        cut via3 m3 m4 $xb $yt 0.2 0.3
+        lappend span($net$d) $xb
+        lappend xe $xb
     }
+    rect m3 [expr {[lindex $xe 0] - 0.15}] [expr {$yb - $sw / 2}] [expr {[lindex $xe 1] + 0.15}] [expr {$yb + $sw / 2}]
+    incr k
 }
-set xl [expr {min($xn_l, $xc - $dist(-1))}]
-set xr [expr {max($xn_r, $xc + $dist(1))}]
+set ybtop [expr {$yb + 0.15}]
+foreach s {-1 1} { set dist($s) [expr {$dist($s) + 0.9 * ([llength $bridged] - 1) + 0.15 + 0.8}] }
+# the logic beyond both core rows
+array set dist_l [array get dist]
+lassign [place_row $row_nl sg13_lv_nmos 0.0 centre 1 m2 dist] ylo yhi
+if {$yhi > $ntop} { error "the logic's lower row over the core's" }
+set nbot [expr {min($nbot, $ylo)}]
+array set dist_n [array get dist]
+array set dist [array get dist_l]
+lassign [place_row $row_pl sg13_lv_pmos $ych_top bottom -1 m4 dist] ylo yhi
+set ptop [expr {max($ptop, $yhi, $ybtop)}]
+set xl [expr {$xc - max($dist(-1), $dist_n(-1))}]
+set xr [expr {$xc + max($dist(1), $dist_n(1))}]
 
 # ---- drops, then each track over the span of its connections ----
 foreach dr $drops {
     lassign $dr net xd ylo yhi layer
     # OA's connections right of the centre line on OA2, OB's left of it on OB2
     if {($net eq "OA" && $xd > $xc) || ($net eq "OB" && $xd < $xc)} { set net ${net}2 }
+    # the bridged nets: the track on the connection's side
+    if {$net in $bridged} { set net $net[expr {$xd < $xc ? "<" : ">"}] }
     set yt $ty($net)
     if {$layer eq "m2"} {
-        rect m2 [expr {$xd - 0.15}] [expr {$ylo - 0.15}] [expr {$xd + 0.15}] [expr {$yt + 0.15}] $net
+        rect m2 [expr {$xd - $sw / 2}] [expr {$ylo - 0.15}] [expr {$xd + $sw / 2}] [expr {$yt + 0.15}] $net
         cut via2 m2 m3 $xd $yt 0.2 0.3
     } else {
-        rect m4 [expr {$xd - 0.15}] [expr {min($yt, $ylo) - 0.15}] [expr {$xd + 0.15}] [expr {max($yhi, $yt) + 0.15}] $net
+        rect m4 [expr {$xd - $sw / 2}] [expr {min($yt, $ylo) - 0.15}] [expr {$xd + $sw / 2}] [expr {max($yhi, $yt) + 0.15}] $net
         cut via3 m3 m4 $xd $yt 0.2 0.3
     }
     lappend span($net) $xd
@@ -480,7 +559,8 @@ foreach dr $drops {
 # crossed MCV's columns (on the right only), took 0.07 fF more to ground than VOP and, kicked by
 # NT as the latch fires, came 0.6 mV off VOP.
 set xw [expr {max($xc - $xl, $xr - $xc)}]
-set ports {VDD VSS LCLK OUT OUTB VALID}
+# the supplies and the clock over the whole width; the outputs end at their farthest connection
+set ports {VDD VSS LCLK}
 foreach lv $tracks {
     set nets [split $lv |]
     foreach t $nets {
@@ -494,19 +574,24 @@ foreach lv $tracks {
             set x1 [expr {$xc + $lo}]
             set x2 [expr {$xc + $hi}]
             # OA's crossing, on Metal4, has more to the substrate than OB's on Metal5: OB's
-            # track runs on past the crossover by ob_trim, set on the extracted leaf (OA and
-            # OB within 0.005 fF; +-0.1 mV decided right after either prior at tt, ss and ff)
+            # track runs on past the crossover by ob_trim, set on the extracted leaf: the input
+            # that the latch decides as zero after a decision of either sign (by bisection) is
+            # +0.006/+0.010 mV at tt, +0.072/-0.080 mV at ss, +0.033 mV at ff. Equal totals on
+            # OA and OB are not enough: 0.005 fF more from OB to VDD alone moved it 0.06 mV.
             if {$t eq "OB"} { set x1 [expr {$x1 - $::ob_trim}] }
         }
         set h [expr {$tw_($t) / 2.0}]
         rect m3 $x1 [expr {$ty($t) - $h}] $x2 [expr {$ty($t) + $h}]
         set tx1($t) $x1
         set tx2($t) $x2
-        pin m3 [expr {$t in {VON XB} ? $x2 - 0.5 : $x1 + 0.5}] $ty($t) [string trimright $t 2]
+        if {![string match *> $t]} {
+            pin m3 [expr {$t in {VON XB} ? $x2 - 0.5 : $x1 + 0.5}] $ty($t) [string trimright $t 2<]
+        }
     }
-    # the two nets of one level: 0.5 um apart at least
-    lassign $nets a b
-    if {$b ne "" && $tx2($a) + 0.5 > $tx1($b)} { error "tracks $a and $b overlap" }
+    # the nets of one level, left to right: 0.5 um apart at least
+    foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
+        if {$tx2($a) + 0.5 > $tx1($b)} { error "tracks $a and $b overlap" }
+    }
 }
 set xl [expr {$xc - $xw}]
 set xr [expr {$xc + $xw}]

@@ -63,6 +63,16 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   and 11.6 fF on XA and XB. Not fixed: it needs a compact core with the cross-coupled devices
   wired locally; listed in signoff/pending. Until then the whole-macro rows simulate the latch's
   schematic (no layout key in signoff/ars.toml).
+- **Third layout: core and logic apart** (the pair, cross pairs, tail, reset and equalisers in
+  the middle, the SA/SB logic beyond, OUT/OUTB/VALID over the core on Metal3 bridges, 0.2 um
+  signal drops): OA and OB 19.8 fF each, tdec_1mv_ps 1363 at ss (tt 813, ff 616), DRC 0, LVS
+  match, +/-0.1 mV right after both priors at tt, ss and ff (blk_latch on the extracted leaf).
+  Still over 1200 ps. Zeroing wiring in the extracted netlist at ss: all OA/OB wiring -436 ps,
+  SA/SB -203 ps, VALID -96 ps; with no signal wiring the leaf gives 732 ps. Meeting the row needs
+  OA/OB near 10 fF: terminals strapped in place (shared diffusion), not stubs, columns and tracks.
+- **A sign error at tt after lengthening OB's trim to equal OA's total wiring**: OB then had
+  0.005 fF more to VDD (worth 0.06 mV) and the OA/OB-to-XA/XB couplings 0.002 to 0.003 fF apart.
+  Fix: the trim set from the measured decision threshold (0.115 um), not from equal totals.
 
 ## ars_shift (block bench blk_shift)
 
