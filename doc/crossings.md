@@ -111,5 +111,18 @@ decide ss at 1.32 V: 0 wrong (decide_ss_1v32, same tree).
 
 ## What is mended and what is listed
 
-None of the misses above is mended yet; each is listed in signoff/pending under the key
-crossings, with this file as its record.
+Mended after the tables above were made (the tables keep the figures of 6d77677):
+- ars_booster: C1 and C2 34u, a shorter TRKB_BST track, S5P 4u (0478bb9). blk_booster on the
+  extracted leaf with 31u: swing_end_min_v 1.320 V at ss_bcs, 1.314 V at ff_hot_1v08, 1.362 V at
+  ss_cold_1v32, 1.367 V at ff_wcs (ff_1v0 1.289 V, a stretch miss); with 34u at ss_cold_1v32:
+  peak 1.393 V, max_terminal_v 1.425 V (over the 1.42 V budget). In the macro (stress, ss and
+  ff): swing 1.311 to 1.336 V, startup met.
+- ars_clkgen: ML1N L 0.4u, ML2P 2u, the X NAND's stack swapped with a 14 fF capacitor on NX.
+  blk_clkgen (schematic clkgen, extracted booster): lclk_after_tg_ps at VIN 0.6 V / VDD 63.0 / 62.9
+  at ss, 47.5 / 47.3 at tt, 43.8 / 43.5 at ff, 44.1 / 43.7 at ff_wcs, 62.9 at ss_bcs, 39.6 at
+  ss_cold_1v32; trk_to_lclk_ps 225.2 at ss (223.7 at ss_bcs, budget 200); max_terminal_v 1.417 V
+  at ff_wcs and 1.418 V at ss_cold_1v32 (budget 1.42 V); X - NX in the late-VALID cycle 1.357 V at
+  tt, 1.393 V at ff, 1.406 V at ss_cold_1v32 (it read 1.575 V there before).
+
+The misses not mended are listed in signoff/pending under the key crossings, with this file as
+their record.

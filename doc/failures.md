@@ -165,6 +165,19 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   this booster and trim DAC), blk_booster peak 1.393 V and max_terminal 1.425 V at ss_cold_1v32
   (over the 1.42 V budget, under the row).
 
+- **R2 short at ff: LCLK fell 28 ps after the input switch was off (30 ps)** (blk_clkgen ff and
+  ff_wcs). Cause: the 0.13u LCLK pull-down ML1N is strong at ff 1.32 V, and ML2P (6u) let go only
+  near VDD - |Vtp|, which at ss comes before the switch is off, so it mostly slowed ss. Fix: ML1N
+  L 0.4u (weaker at ff, earlier at ss -40 C by its lower threshold), ML2P 2u (1u let LCLK -
+  TRKB_BST reach 1.422 V at ff_wcs): R2 43.8 ps at ff, 63.0 ps at ss; trk_to_lclk at ss 227.9 ->
+  225.2 ps.
+- **X - NX 1.46 to 1.48 V at tt, 1.45 V at ff, 1.575 V at ss_cold_1v32 when VALID falls late**
+  (blk_clkgen's late-VALID cycle). Cause: with the TRKB_BST nMOS at the output, NX floated when
+  VALID fell while TRKB_BST was low or falling, and the two gate edges pulled it to -0.26 V. Fix:
+  the stack swapped (VALID nMOS at the output) and MCX, a 14 fF nMOS capacitor on NX: 1.357 V at
+  tt, 1.406 V at ss_cold_1v32. Rejected: the swap alone (1.428 V), a capacitor alone (NP1 rose to
+  1.453 V), an nMOS on TRK holding NX (+13 uW).
+
 ## Whole macro (decide, tcq, stress, offset_trim)
 
 - **Stress 1.485 V at ff in the latch's NAND SR** (stress, ff: d-s of the stacked nMOS). Cause: the
