@@ -68,14 +68,14 @@ C {lab_pin.sym} -180 -230 0 0 {name=l27 lab=DA}
 C {lab_pin.sym} -220 -200 0 0 {name=l28 lab=DA}
 C {lab_pin.sym} -180 -170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} -180 -200 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MN6 l=2u w=6.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8:1 copy of MN1 into the DAC reference diode: twice the first cut's start current into PD; after a supply ramp at ss the DAC current still comes late (powerup: code 60 against 31 with 4:1 and with 8:1): the replica tail node CR, with the replica's n-wells on it, charges from 3.2 uA and the pair conducts only about 45 ns after the ramp starts} 840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MN6 l=2u w=3.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4:1 copy of MN1 into the DAC reference diode: 4 uA pulls PD from VDD within 35 ns of the ramp (F3)} 840 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -230 0 0 {name=l31 lab=PD}
 C {lab_pin.sym} 880 -200 0 0 {name=l32 lab=DA}
 C {lab_pin.sym} 920 -170 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 920 -200 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP3 l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {DAC reference diode, ten units: Iu = 8 gm_rep dV / 10, full scale about +/-40 mV at the pins, so that the untrimmed offset (sigma about 7 mV, offset_trim at tt and ss) stays inside it; the step (about 1.3 mV) is over the plan's 0.8 mV (F4)} 840 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP3 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DAC reference diode, eight units: Iu = 4 gm_rep dV / 8} 840 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -430 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 880 -400 0 0 {name=l36 lab=PD}
 C {lab_pin.sym} 920 -370 0 0 {name=l37 lab=PD}

@@ -241,18 +241,18 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   nMOS MLN/MLP L 1u -> 1.3u, so the gain holds (blk_preamp gain_a 3.48 tt, 3.74 ss, 3.55 ff against
   3.44, 3.86, 3.41; tail 118 uA at tt): power 0.579 mW (power tt); decide ss and ff 0 wrong.
 
-- **Trim searches that failed at ss** (offset_trim, c5c3e35: samples 3, 9 and 10 ended at the
-  edge of the residual's +/-16 mV search, so offset_trimmed had no value). Cause: the DAC's full
-  scale varies 13 to 40 mV from sample to sample (its replica pair's offset against a 5 to 6 mV
-  dV), so some samples could not reach their offset (the untrimmed offset's sigma is about 7 mV,
-  not the first cut's 3.4 mV; the same in a copy with the first cut's latch, sample 10 at tt:
-  17.25 against 19.25 mV, so the latch is not its cause). Fix: Iu 1.6 times (MN6 8:1, MP3 ten
-  units): ss sample 3 residual 0.94 mV (untrimmed -7.75, range 41 mV), tt sample 10 1.56 mV
-  (range 38 mV). The step is then 1.2 to 1.3 mV, over the plan's 0.8 mV (F4): listed. The held
-  code's residual stays large where the code is far from mid scale (12 mV at both samples: the
-  DAC's correction grows 1.5 to 1.8 times from the trim temperature to 105 C there): listed
-  with offset_held_temp. The replica pair's spread is the next attempt (a larger pair and dV
-  about 15 mV; a larger pair alone slows the replica's gate node after a supply ramp).
+- **Trim searches that failed at ss** (offset_trim, c5c3e35: samples 3, 9 and 10 ended their
+  residual search at its +/-16 mV edge, so offset_trimmed had no value). The DAC's full scale varies
+  13 to 40 mV from sample to sample (its replica pair's offset against a 5 to 6 mV dV), and the
+  untrimmed offset's sigma is about 7 mV, not the first cut's 3.4 mV (the same with the first
+  cut's latch in a copy: tt sample 10, 17.25 against 19.25 mV, so the new latch is not its cause).
+  Tried: the unit 1.6 times (MN6 8:1, MP3 ten units; run of 0478bb9, 17 of 20 samples read): ss
+  sample 3 then trims (0.94 mV), but four tt samples and one ss sample end 3.06 to 4.44 mV from
+  zero, and tt sample 7's range passed the +/-64 mV window of its own search: worse, so the DAC of
+  c5c3e35 stands. A residual near 15 mV in a sample whose offset is 7.75 mV means the search ran
+  to the wrong end, and 3 to 4 mV means it stopped two to five steps off: the trials are not
+  reliable. Not found; a guess to test first: each trial's bit change kicks PD (the units'
+  shared gate, a diode node of about 1.6 uA) and the trial is decided before PD recovers. Listed.
 - **Power-up at ss: code 60 against 31** (powerup, ss, 4:1 and 8:1 alike). Read in a copy of the
   ramped run with the DAC nodes saved: the replica tail node CR, with the replica pair's n-wells
   on it, charges from 3.2 uA and reaches its level only about 45 ns after the ramp starts; the
