@@ -1,72 +1,174 @@
-Second review of the plan: cases held
-=====================================
+AwareRailSlicer: review cases and their status
+==============================================
 
-Cases from a second reading of the plan (``architecture.md``) and the specification, entered here
-where the shortest simulation showed that they held for the plan as written. Each names the run
-that showed it, what the design does instead, and the row that keeps it. Runs are ``signoff sim``
-of the named bench at the named corner on the schematic, outside CI unless the row is in
-``signoff/ars.toml``.
+One row a case: the findings R1 to R9 of *AwareRailSlicer: design review of the plan*, the second
+review's cases 1 to 3 (section "Second review"), the findings F1 to F9 of its section "Review of
+the first cut", and what the runs found beside them. Severity: **high** can give a wrong decision
+or break a row of the specification; **medium** eats a margin or a budget of the plan; **low**
+costs a figure nothing gates. A figure names its bench, corner and the run that made it:
+*CI* is ``signoff run signoff/ars.toml`` of commit e22bf2c, whose design is that of the final commit (``.ci/run`` in a fresh clone),
+*block* a ``signoff sim`` of a block bench outside CI, and doc/crossings.md holds the crossing
+corners. doc/failures.md has each failure's cause and the attempts.
 
-Case 1: a held trim code drifts with temperature
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 29 16 16
 
-*Plan:* the trim DAC and the preamplifier tail share the bias PB, and the pair is in weak
-inversion. The trim's value at the pins is I_DAC / (a_DM gm); with I_DAC tracking the tail and gm
-falling about as 1/T, a code found cold over-corrects hot (about 1.5 times from -40 C to 105 C).
-
-*Shown:* the first DAC bias built (a replica pair whose gates sat at VSS, so it did not track)
-grew a held code's correction 1.36 times from -40 C to 105 C (``blk_preamp``, tt, at both
-temperature ends). The plan's shared PB was not simulated on its own; the 1.36 times of a
-non-tracking bias is the run that stands for it.
-
-*Design:* ``ars_trimdac`` makes its unit current from its own replica pair at the main pair's
-current density with a fixed input difference, so the unit is gm times a voltage and the
-correction at the pins does not depend on gm to first order. ``blk_preamp`` (tt) now gives 1.10
-times from -40 C to 105 C for code 46 (11.98 mV to 13.15 mV), from compression in the replica
-and the reference mirror.
-
-*Row:* ``offset_held_temp`` in ``signoff/ars.toml``: the offset_trim command trims at the corner's
-temperature, holds the code, and measures the residual at the other temperature end, in every
-mismatch sample (residual_held_mv, 2 mV, the trimmed row's bound). The signoff run of commit
-3b71aa1 missed it: 3.67 mV in the worst of 20 samples (tt, trimmed at 27 C, measured at 105 C),
-6 samples over 2 mV; it stands in ``signoff/pending``. How much of that is the DAC (1.10 times
-in ``blk_preamp``) and how much the untrimmed offset's own drift with temperature was not
-measured apart.
-
-Case 2: the VSHIFT switch's n-well forward biased near VDD
-----------------------------------------------------------
-
-*Plan:* the pMOS that restores the plate to VSHIFT has its n-well on VSHIFT (0.75 V). With the
-input at VDD = 1.32 V the plate sits at 1.32 V through track and hold, so the switch's p+ on the
-plate is 0.57 V over its well, at 105 C.
-
-*Shown:* the stress bench at ff (1.32 V, 105 C) with that switch's well moved to VSHIFT in a copy of
-the netlist: well_fwd_v = 0.62 V, on both shifters' precharge pMOS.
-
-*Design:* its n-well is on the plate P. Same run with the product netlist: the shifters' worst
-forward bias is 0.19 V (precharge pMOS, with the plate near 0.6 V); the stress bench prints
-well_fwd_v from the first clock edge on.
-
-*Found in the same run:* the booster's S4 (T2 to VSHIFT, n-well on VSHIFT) shows 0.43 V of forward
-bias at ff; it stays open and is listed in ``docs/review.md``.
-
-Case 3: the boosted input gate is weakest at 1.32 V, slow and cold
---------------------------------------------------------------------
-
-*Plan:* the booster's swing is fixed at 1.30 to 1.40 V below VDD, so at VIN = 0.6 V the input
-pMOS has Vsg = 1.95 V - VDD: 0.87 V at 1.08 V but only about 0.63 V at 1.32 V. The corner table
-runs slow process only at 1.08 V.
-
-*Shown:* the input switch's resistance at ss -40 C, VIN = 0.6 V, with its gate at VDD - 1.35 V:
-2.2 kOhm at 1.08 V but 5.4 kOhm at 1.32 V for the plan's longer L (w=4u l=0.4u), ``blk_shift``
-sweeps of the switch alone.
-
-*Design:* the input pMOS is w=4u l=0.2u (3.97 kOhm at 1.32 V, 1.35 kOhm at 1.08 V); the nMOS carries
-the low common mode at high VDD. With the real pair's gate load (about 0.55 pF a side) the plate
-is still 9.6, 12.8 and 11.3 % short of its final value 0.2 ns before the sample at ss -40 C,
-VIN = 0.6 V, 1.08 / 1.2 / 1.32 V (``blk_shift``): the 1 kOhm source and the switch into that load,
-a gain loss rather than memory, since the plate is reset every cycle. It stays open in
-``docs/review.md``; the decide row below is what holds the case.
-
-*Row:* ``decide_ss_1v32`` in ``signoff/ars.toml``: the decide bench at slow process, -40 C,
-1.32 V.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - latest figure
+   * - R1
+     - booster swing grows with VDD
+     - high
+     - two cap_cmim charged to VSHIFT and stacked (ars_booster); drawn and extracted
+     - blk_booster rows booster_swing_peak / _settled and their mismatch rows; stress
+       bst_swing; the fault booster_charged_from_vdd
+     - peak 1.378 V, settled 1.357 V; under mismatch 1.377 / 1.357 V (CI)
+   * - R2
+     - latch strobed before the input switch opens
+     - high
+     - LCLK pulled down by a device gated by TRKB_BST itself (ML1N, L 0.4u so it is weaker at ff),
+       no sense inverters
+     - blk_clkgen lclk_after_tg_ps, at VIN = 0.6 V and VIN = VDD
+     - 63.0 ps ss, 47.5 ps tt, 43.8 ps ff, 44.1 ps ff_wcs, 39.6 ps ss_cold_1v32 (block,
+       the clkgen of e21b783: ML1N L 0.4u, ML2P 2u)
+   * - R3
+     - precharge leaves the previous input on the plates at ss -40 C
+     - medium
+     - Cb 0.49 pF, 24u precharge switches; PRE ends from CD1, after the latch's reset kick
+     - decide isi_pct (row decide_isi)
+     - 2.416 % at ss (CI): missed, signoff/pending; 1.50 % and 1.756 % in earlier runs of the same clock path
+   * - R4
+     - preamp gain about 1, latch offset and noise reach the pins
+     - medium
+     - 160u weak-inversion pMOS pair on triode nMOS + rhigh loads: A about 3.5; a_DM is about
+       0.55, not 0.8 (the pair's gate load), so a_DM * A is about 1.9, not 2.4
+     - blk_preamp gain_a (row preamp_gain on the extracted preamp); noise gain_adm_a
+     - gain_a 3.48 tt, 3.74 ss, 3.55 ff (block, the preamp of c5c3e35)
+   * - R5
+     - common-mode shift gain starves the tail at VIN = VDD
+     - medium
+     - tail 208u x 0.5u for Vdsat about 0.1 V; S0 divider sets VR
+     - decide tail_vsd_v
+     - tail_vsd_v 0.196 V at ss (CI)
+   * - R6
+     - pair in triode at VIN = 0.6 V, ff 105 C
+     - medium
+     - S0 0.455 VDD (RTOP 24u); the preamp's current at 0.8 with its load L 1.3u lowers the
+       output CM
+     - decide pair_margin_v (row decide_pair_margin)
+     - 38.6 mV at ff 105 C (CI); negative at ff 1.08 V and 1.0 V (crossings): open, signoff/pending (crossings)
+   * - R7
+     - calibration short off at low common mode; a live line leaks through
+     - low
+     - transmission-gate short (ars_caltg), x4 stdcell drive on CAL/CALB
+     - blk_caltg cal_r_ohm; offset_trim residual_live_mv
+     - 111 to 258 ohm over the crossings against 300 ohm (block, 6d77677); cal_r_ohm at most 223 ohm (CI, offset_trim); residual_live_mv up to 6.06 mV where the trim itself is off (offset_trimmed, pending)
+   * - R8
+     - minimum-length latch cannot regenerate at ss cold
+     - high
+     - new clock path and latch (F1); OA-OB and XA-XB equalised in reset
+     - tcq tcq_ns (row tcq); blk_latch
+     - tcq 1.275 / 1.328 ns at ss -40 / 105 C (CI, the latch as schematic); 1.768 / 1.738 ns with the drawn latch (outside CI): missed, signoff/pending
+   * - R9
+     - noise recipe integrates past the preamp's bandwidth
+     - low
+     - band-limiting MIM caps on VOP/VON; vn over a_DM * A, kT/C printed beside it
+     - noise vn_mv_rms (an estimate from .noise)
+     - 0.281 mV at ff (CI)
+   * - case 1
+     - a held trim code drifts with temperature
+     - medium
+     - the DAC unit from its own replica pair at the main pair's density (a gm-based unit)
+     - offset_trim residual_held_mv (row offset_held_temp)
+     - 12.44 mV (tt sample 7, CI): missed, signoff/pending
+   * - case 2
+     - the VSHIFT switch's n-well forward biased near VDD
+     - high
+     - the precharge pMOS's n-well on the plate; the booster's S4 well on the higher of T2 and
+       VSHIFT (MW4T, MW4S)
+     - stress pplus_over_nwell_v (row stress_pplus_nwell)
+     - 0.255 V at ff -40 C (CI)
+   * - case 3
+     - the boosted input switch is weakest at ss -40 C, 1.32 V, VIN = 0.6 V
+     - high
+     - input pMOS w=4u l=0.2u; the nMOS carries the low common mode at high VDD
+     - decide at ss 1.32 V (row decide_ss_1v32)
+     - 0 wrong at ss 1.32 V (CI)
+   * - F1
+     - tcq 1.655 ns on the schematic, more once extracted
+     - high
+     - a new timing design (doc/failures.md): no stdcell buffer on the clock, LCLK gated by
+       TRKB_BST, faster latch, SR stage one gate after SA/SB
+     - tcq prints each path; blk_clkgen; blk_latch
+     - as R8
+   * - F2
+     - stress margin 2 to 4 mV; a forward-biased well
+     - high
+     - booster swing peak 1.36 V; S4's well; junction rows
+     - stress max_terminal_v, pplus_over_nwell_v, nplus_below_sub_v; blk_booster mismatch rows
+     - 1.4518 V at ff -40 C in the bench's pin-load buffers, the macro's own devices 1.4266 V (CI): missed, signoff/pending; junction rows met (0.255 / 0.304 V)
+   * - F3
+     - calibration after power-up finds code 0
+     - high
+     - the DAC bias settles from the supply ramp (unit L 0.5u, 4:1 start current)
+     - powerup powerup_wrong, code_steps (rows powerup_decide, powerup_code)
+     - 6 wrong, 28 steps at ss; tt and ff met (CI): missed, signoff/pending
+   * - F4
+     - DAC step twice the target
+     - medium
+     - dV resistor and unit count for about +/-23 mV full scale
+     - offset_trim dac_step_mv, dac_range_mv
+     - full scale 22 to 44 mV, step 0.70 to 1.40 mV by sample (CI): the step target missed; the 1.6x unit tried and not kept
+   * - F5
+     - a held code drifts past 2 mV
+     - medium
+     - as case 1; the split of the drift per sample is not made yet
+     - offset_trim residual_held_mv
+     - as case 1
+   * - F6
+     - R3 and R6 open at the corners
+     - medium
+     - as R3 and R6
+     - decide isi_pct, pair_margin_v
+     - as R3 and R6
+   * - F7
+     - power margin thin (543 uW of 600 uW)
+     - high
+     - the power bench prints each pin, window and the booster; preamp and PB mirrors at 0.8
+       of their current after the extracted booster took 42 uW more
+     - power power_mw (row power)
+     - 0.585 mW at tt (CI)
+   * - F8
+     - the review record split over two folders, in prose
+     - low
+     - this table; doc/ is the one folder of documents
+     - read
+     - docs/ removed
+   * - F9
+     - CI could not land from a 2-core machine (about 300 core-minutes)
+     - high
+     - shorter benches (fewer passes and cycles, shorter searches), no row or sample dropped
+     - .ci/run prints its CPU time
+     - 243.2 core-minutes (CI): missed, signoff/pending (ci_time)
+   * - run
+     - the latch kept its last decision (two equal signs decided 1, 0)
+     - high
+     - OA-OB and XA-XB equalisers in reset; OUT pull-downs from SAN/SBN
+     - blk_latch repeats decisions of the same sign; decide
+     - 0 sign errors of 8 (blk_latch ss, block, 6d77677); decide 0 wrong at every corner (CI)
+   * - run
+     - extraction costs the booster swing and power (about 130 fF of wiring)
+     - medium
+     - power paid in the preamp (F7); the swing at bcs passives is open
+     - blk_booster; power
+     - swing 1.29 V at ss_bcs and ff_hot_1v08 (crossings): open, signoff/pending (crossings)
+   * - run
+     - the plate does not settle within 1 % in the track phase at VIN = 0.6 V
+     - low
+     - none: a gain loss, not memory (the plate is reset each cycle); decide holds
+     - blk_shift settle_err_pct
+     - 5.6 to 14 % over the crossings (doc/crossings.md)

@@ -17,51 +17,64 @@ architecture*, with the faults found in it in *AwareRailSlicer: design review of
              |                                                 |           |
  INP --+--[ars_caltg]--+                                       |       [ars_bias]--PB------+--------+
        |               |                                       |           |--VR (reset)   |        |
-       +---------------|-----[ars_shift]--VGP--+               |           |          [ars_trimdac]<-- T5..T0 (stdcell buffers)
+       +---------------|-----[shiftpair]--VGP--+               |           |          [ars_trimdac]<-- T5..T0 (stdcell buffers)
                        |         |             +--[ars_preamp]--VOP,VON----+---------------+
- INN ------------------+-----[ars_shift]--VGN--+                            |
+ INN ------------------+-----[shiftpair]--VGN--+                            |
                                  | TRK, TRKB_BST, PRE, PREB            [ars_latch]--OUT, OUTB, VALID (stdcell buffers)
            TRKB_BST <--[ars_booster]<--TRK                                  ^ LCLK        |
                              [ars_clkgen] <-- CLK (sg13g2_buf_4) ----------+---- VALID <--+
 ```
 
-`ars_core` (hand-written SPICE) is the booster, both shifters, the preamp and the latch;
+`ars_core` (hand-written SPICE) is the booster, the shifter pair (one leaf, ars_shiftpair), the
+preamp and the latch, the four leaves drawn in Magic Tcl (layout/);
 `ars_top` adds the bias, clock generator, trim DAC, calibration switch and the stdcell buffers on
 every digital pin. Leaf cells are xschem schematics in `cells/` (ars_booster and ars_clkgen are
 typed out from device tables by `cells/gen/mksch.py`; the tables hold the reasons for the sizes).
 
 ## Results
 
-All figures: schematic, `signoff run signoff/ars.toml` of commit 3b71aa1, the same in the CI run
-(`.ci/run`, fresh clone, empty HOME) of commit f88163b, worst over the corners,
-temperatures and mismatch samples the row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C).
+Figures from `.ci/run` (a fresh clone, empty HOME) of commit e22bf2c, whose design is that of the
+final commit: `signoff run signoff/ars.toml`, worst over the corners, temperatures and mismatch
+samples each row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C). "Extracted" is what
+every whole-macro row simulates: the booster, the shifter pair and the preamp as their extracted
+leaves (capacitance), the latch, bias, clock generator, trim DAC and calibration switch as
+schematics. "Schematic" is the same bench with every leaf's schematic (`signoff sim ...
+--schematic`, outside CI, on c5c3e35, named where run); "all drawn" adds the drawn latch (a copy of
+e22bf2c with the latch's layout key, outside CI).
 
-| row (specification) | bench | figure | worst | where | limit | status |
+| row (specification) | bench, figure | schematic | extracted (CI) | all drawn | limit | status |
 |---|---|---|---|---|---|---|
-| decide_tt | decide | wrong_decisions | 0 | tt | 0 | met |
-| decide | decide | wrong_decisions | 0 | tt, ss, ff | 0 | met |
-| tcq | tcq | tcq_ns | 1.657 ns | ss 105 C (1.655 at -40 C) | 1.5 ns | missed, pending |
-| offset_trimmed | offset_trim | residual_mv | 1.55 mV | tt 1.08 V, sample 6 | 2 mV | met |
-| offset_sigma_untrimmed | offset_trim | untrimmed_mv (sigma) | 3.35 mV | tt 1.08 V, 10 samples | reported | - |
-| stress | stress | max_terminal_v | 1.448 V | ff -40 C | 1.45 V | met |
-| startup | stress | startup_cycles | 0 | all | 4 | met |
-| noise | noise | vn_mv_rms (estimate, .noise) | 0.327 mV | ff | 0.8 mV | met |
-| power | power | power_mw | 0.543 mW | tt | 0.6 mW | met |
-| model_agree | (model) | tdec_err_pct | - | - | 20 % | not built, pending |
-| logic_bench, flow_* | (logic bench, flow) | - | - | - | - | not built, pending |
-| logic_reset | logic | reset_unknowns | 0 | (RTL) | 0 | met (CI run of f88163b) |
-| decide_ss_1v32 (own) | decide | wrong_decisions | 0 | ss 1.32 V | 0 | met |
-| offset_held_temp (own) | offset_trim | residual_held_mv | 3.67 mV | tt, 27 C -> 105 C | 2 mV | missed, pending |
-| booster_swing_peak / _settled (own) | blk_booster | swing_max_v / swing_end_min_v | 1.385 / 1.365 V | ff 105 C / ss -40 C | <= 1.40 / >= 1.30 V | met |
-| stretch: decide_1v0, offset_trimmed_1v0, stress_1v0, startup_1v0, noise_1v0, power_1v0 | | | 0; 1.77 mV; 1.446 V; 0; 0.603 mV; 0.404 mW | | | met |
-| stretch: tcq_1v0 | tcq | tcq_ns | 2.21 ns | ss -40 C 1.0 V | 1.5 ns | missed |
-| stretch: offset_cm_shift | offset_trim | cm_shift_mv | 1.50 mV | ss 1.08 V | 3 mV | met |
+| decide_tt, decide | decide wrong_decisions | - | 0 (tt, ss, ff) | - | 0 | met |
+| tcq | tcq tcq_ns, ss -40 / 105 C | 1.243 / 1.256 ns | 1.275 / 1.328 ns | 1.768 / 1.738 ns | 1.5 ns | met on the schematic latch; missed with the drawn latch (pending latch_layout) |
+| offset_trimmed | offset_trim residual_mv | - | 6.06 mV (tt sample 7); ss sample 7 no value | - | 2 mV | missed, pending |
+| offset_sigma_untrimmed | offset_trim untrimmed_mv | - | not measured (ss sample 7) | - | reported | - |
+| stress | stress max_terminal_v | - | 1.4518 V (ff -40 C, the bench's pin-load buffers; the macro's own 1.4266 V) | - | 1.45 V | missed, pending |
+| startup | stress startup_cycles | - | 2 (ss -40 C) | - | 4 | met |
+| noise | noise vn_mv_rms (an estimate from .noise) | - | 0.281 mV (ff) | - | 0.8 mV | met |
+| power | power power_mw (worst of three common modes) | 0.509 mW | 0.585 mW (tt) | - | 0.6 mW | met |
+| model_agree, logic_bench, flow_* | - | - | not built | - | - | pending (issue 7) |
+| logic_reset | logic reset_unknowns | - | 0 | - | 0 | met |
+| decide_ss_1v32 (own) | decide wrong_decisions | - | 0 (ss 1.32 V) | - | 0 | met |
+| decide_isi (own, R3) | decide isi_pct | - | 2.416 % (ss) | - | 2 % | missed, pending |
+| decide_pair_margin (own, R6) | decide pair_margin_v | - | 38.6 mV (ff) | - | 30 mV | met |
+| offset_held_temp (own, case 1) | offset_trim residual_held_mv | - | 12.44 mV (tt sample 7) | - | 2 mV | missed, pending |
+| powerup_decide / _code (own, F3) | powerup | - | 6 wrong, 28 steps (ss) | - | 0, 1 | missed, pending |
+| stress_pplus_nwell / _nplus_sub (own, F2) | stress | - | 0.255 / 0.304 V | - | 0.3 / 0.4 V | met |
+| booster_swing_peak / _settled (own, R1), and under mismatch | blk_booster | - | 1.378 / 1.357 V; mismatch 1.377 / 1.357 V | - | <= 1.40 / >= 1.30 V | met |
+| stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0 | | - | 0; 1.380 V; 0.401 mV; 0.436 mW | - | | met |
+| stretch: tcq_1v0, offset_trimmed_1v0, startup_1v0 | | - | 1.772 ns; 8.06 mV; 20 | - | 1.5 ns; 2 mV; 4 | missed |
 
-The review of R1 to R9 with their figures is `docs/review.md`; the cases of the second review
-are in `doc/design_review.rst`.
+The drawn leaves (`signoff run signoff/ars_core.toml`, kind analog, on the tree of 318d2f1 outside
+CI; the CI run of the final commit runs it again): DRC 0 and an LVS match on all four leaves, extraction, the project's rule check (LU.b, wide-metal spacing: 0 violations), one
+row on each leaf alone on its extracted netlist, and the layout fault. The latch's row misses:
+blk_latch tdec_1mv_ps 1363 ps at ss against 1200 ps (schematic 980 ps), so the whole-macro rows do
+not take the drawn latch yet. Areas (um2, each leaf's bounding box in the GDS of e22bf2c, read with
+klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444, ars_preamp 3503, ars_latch 3380.
 
-Every figure above is from the schematic (no layout is drawn yet) and from the `signoff run` named
-in its row. Rows not met stand in `signoff/pending` with their best figure and reason.
+CPU time of the CI run: 243.2 core-minutes, over the 150 of the plan (F9, pending ci_time). The
+crossing corners (outside CI, `make crossings`) are tabled in `doc/crossings.md`; every review
+case with its fix, test and latest figure is in `doc/design_review.rst`, every design failure in
+`doc/failures.md`. Rows not met stand in `signoff/pending` with their best figure and reason.
 
 ## Set up and run the main job
 
@@ -84,12 +97,18 @@ line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means all that failed is on
 
 ## Layout of the repository
 
-- `cells/`: leaf schematics and symbols, `ars_core.spice`, `ars_top.spice`; `cells/gen/` the
-  generators of the generated ones.
+- `cells/`: leaf schematics and symbols, `ars_core.spice`, `ars_top.spice` (hand-written);
+  `cells/gen/` the device tables that type out ars_booster and ars_clkgen.
+- `layout/`: one Magic Tcl script a drawn leaf (ars_booster, ars_shiftpair, ars_preamp, ars_latch),
+  placing the kit's device generators with straight wires; `make` writes their GDS to build/.
 - `rtl/ars_cal.sv`: the calibration logic.
-- `benches/`: ngspice decks (decide, tcq, stress, noise, power, blk_*), the offset_trim command's
-  deck, and the bench-only logic run in d_cosim (`ars_decide_logic.sv`, `ars_offset_logic.sv`).
-- `scripts/`: the project's own measurements (stress_scan, offset_trim), tested in `tests/`.
-- `signoff/`: `ars.toml` (kind models), the locked `ars.limits.toml` (copied unchanged), `pending`.
-- `docs/review.md`: the review table R1 to R9; `docs/failures.md`; `doc/design_review.rst`: the
-  cases of the second review that held.
+- `benches/`: ngspice decks (decide, tcq, stress, noise, power, powerup, blk_*), the offset_trim
+  command's deck, and the bench-only logic run in d_cosim; `benches/gen/` types out node lists.
+- `scripts/`: the project's own measurements (stress_scan, offset_trim, powerup, rule_check),
+  tested in `tests/` (their inputs in `tests/cases/`, the planted faults in `tests/faults/`).
+- `signoff/`: `ars.toml` (kind models, the whole macro), `ars_core.toml` (kind analog, the drawn
+  leaves), the locked `ars.limits.toml` (copied unchanged), `crossings/` (corners outside CI),
+  `pending`.
+- `doc/`: `design_review.rst` (every review case with its fix, test and latest figure),
+  `failures.md` (each design failure: cause, fix, attempts), `crossings.md` (the crossing
+  corners), layout pictures.

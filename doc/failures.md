@@ -222,7 +222,9 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   (about 2 % of the input, same sign), so most of what the row reads at the track start is the
   reset's transient on floating nodes. Fix: PRE ends from CD1 (CLK two inverters later) instead
   of CLK, so the precharge outlasts the latch's reset kick: isi_pct 1.50 % at ss 1.08 V, 2.32 % at
-  ss 1.32 V (no row), 1.71 % at ss 1.0 V (decide, the clkgen change and RTOP 24u, on 6d77677).
+  ss 1.32 V (no row), 1.71 % at ss 1.0 V (decide, the clkgen change and RTOP 24u, on 6d77677);
+  1.756 % on e21b783, but 2.416 % in the CI run of e22bf2c (the trim DAC of c5c3e35, code 32 in
+  that run): the row is marginal and moves with the DAC's state; listed in signoff/pending.
 - **The first PRE-from-CD1 put 1.456 V across the PRE NOR's stack at ff** (blk_clkgen): with the
   CD1 device at the rail, X rising first left NP1 floating at VDD for the CD1 edge to kick; the
   pull-down alone on CD1 gave 1.49 V (PRN floated). Fix: the stack swapped (X device at the rail,
