@@ -77,7 +77,7 @@ LEAVES := ars_shiftpair ars_preamp ars_booster ars_latch
 .PHONY: layout layout-png
 all: layout
 layout: $(LEAVES:%=build/layout/%.gds)
-build/layout/%.gds: layout/%.tcl layout/rhigh_marks.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_marks.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \

@@ -2,6 +2,7 @@
 # two booster capacitors side by side above. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ars_booster.tcl
 set top ars_booster
+source layout/draw.tcl
 set out build/layout
 file mkdir $out
 drc off
@@ -9,22 +10,6 @@ snap internal
 cellname rename (UNNAMED) $top
 load $top
 
-# coordinates in um, on the 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# a square cut centred at x y, with metal pads of side pad on both layers
-proc cut {type lo hi x y {s 0.2} {pad 0.4}} {
-    rect $lo [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $hi [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $type [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
-}
-proc pin {layer x y name} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-}
 
 # generate one device and place it with its left edge at x, centred at cy (or its bottom at cy
 # when align is "bottom"); w is the total width, split over nf fingers as in the schematic

@@ -11,6 +11,7 @@
 # and OB); the decision time on the extracted leaf goes mostly with it. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ars_latch.tcl
 set top ars_latch
+source layout/draw.tcl
 set out build/layout
 file mkdir $out
 drc off
@@ -18,23 +19,6 @@ snap internal
 cellname rename (UNNAMED) $top
 load $top
 
-# coordinates in um, on the 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-# wire length a net, for the matched pairs (OA/OB, XA/XB)
-proc rect {layer x1 y1 x2 y2 {net ""}} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-    if {[info exists ::len($net)]} { set ::len($net) [expr {$::len($net) + max(abs($x2 - $x1), abs($y2 - $y1))}] }
-}
-proc cut {type lo hi x y {s 0.2} {pad 0.4}} {
-    rect $lo [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $hi [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $type [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
-}
-proc pin {layer x y name} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-}
 foreach n {OA OB XA XB} { set len($n) 0.0 }
 
 # generate one device centred at cx (its bottom at cy when align is "bottom", else centred at cy)

@@ -6,6 +6,7 @@
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/ars_preamp.tcl;
 # `make layout` then adds the rhigh markers that Magic leaves out (layout/rhigh_marks.py).
 set top ars_preamp
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 drc off
@@ -13,22 +14,6 @@ snap internal
 cellname rename (UNNAMED) $top
 load $top
 
-# coordinates in um, on the 5 nm grid
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# a square cut of the contact type, centred at x y, with metal pads of side pad on both layers
-proc cut {type lo hi x y {s 0.2} {pad 0.4}} {
-    rect $lo [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $hi [expr {$x - $pad/2}] [expr {$y - $pad/2}] [expr {$x + $pad/2}] [expr {$y + $pad/2}]
-    rect $type [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
-}
-proc pin {layer x y name} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-}
 proc place {c name cx cy} {
     load $::top
     box [g $cx]um [g $cy]um [g $cx]um [g $cy]um
