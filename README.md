@@ -33,8 +33,8 @@ typed out from device tables by `cells/gen/mksch.py`; the tables hold the reason
 
 ## Results
 
-Figures from `.ci/run` (a fresh clone, empty HOME) of commit e22bf2c, whose design is that of the
-final commit: `signoff run signoff/ars.toml`, worst over the corners, temperatures and mismatch
+Figures from `.ci/run` (a fresh clone, empty HOME) of commit e22bf2c; the CI run of 66b2449 (same
+design, records changed) printed the same figures, and later commits change no circuit: `signoff run signoff/ars.toml`, worst over the corners, temperatures and mismatch
 samples each row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C). "Extracted" is what
 every whole-macro row simulates: the booster, the shifter pair and the preamp as their extracted
 leaves (capacitance), the latch, bias, clock generator, trim DAC and calibration switch as
@@ -71,7 +71,8 @@ blk_latch tdec_1mv_ps 1363 ps at ss against 1200 ps (schematic 980 ps), so the w
 not take the drawn latch yet. Areas (um2, each leaf's bounding box in the GDS of e22bf2c, read with
 klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444, ars_preamp 3503, ars_latch 3380.
 
-CPU time of the CI run: 243.2 core-minutes, over the 150 of the plan (F9, pending ci_time). The
+CPU time of the CI run: 243.2 core-minutes (e22bf2c) and 236.1 (66b2449), over the 150 of the
+plan (F9, pending ci_time). The
 crossing corners (outside CI, `make crossings`) are tabled in `doc/crossings.md`; every review
 case with its fix, test and latest figure is in `doc/design_review.rst`, every design failure in
 `doc/failures.md`. Rows not met stand in `signoff/pending` with their best figure and reason.

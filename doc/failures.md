@@ -262,6 +262,16 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   ns). Not fixed: a start-up path on CR or a counted hold-off of start in ars_cal (which moves
   every bench's schedule) is the next attempt; listed.
 
+- **Stress 1.4518 V at ff -40 C in the stress bench's pin loads** (stress, CI runs of e22bf2c and
+  66b2449): the sg13g2_buf_1 after each output pin, nMOS d-s, whose own outputs carry no load and
+  are kicked past the rail; the macro's own devices reach 1.4266 V (the latch's keeper). Not
+  fixed, no attempt yet (the pin driver's edge, or what the bench's load cells drive, is where to
+  look); listed in signoff/pending. The row is left as it is: the bench's devices count.
+- **A trim DAC with a four times larger replica pair and dV about 20 mV** (an unfinished helper's
+  edit found in the tree at the start, never committed): blk_preamp tt gave a range of only
+  +/-9.5 mV (with the deck's a_DM 0.8) and its PD start current was 1:1; not taken, the DAC of
+  c5c3e35 stands (see the trim searches above).
+
 ## CI time (F9)
 
 - **The first cut's CI took about 300 core-minutes of simulation** (offset_trim about 230: 40 runs of
