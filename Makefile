@@ -22,9 +22,10 @@ build/cells/%.spice: cells/%.sch
 
 # the calibration logic, and the bench logic that the transistor benches run in d_cosim (Icarus
 # images loaded by ngspice's ivlng): decide (ars_cal + PRBS7), offset_trim (ars_cal + input
-# searches), tcq (ars_cal + one threshold search); ars_cal.vvp checks that the RTL compiles alone
+# searches), tcq (ars_cal + one threshold search), model (the core's threshold search and
+# overdrives); ars_cal.vvp checks that the RTL compiles alone
 RTL := rtl/ars_cal.sv
-BENCH_LOGIC := ars_decide_logic ars_offset_logic ars_tcq_logic
+BENCH_LOGIC := ars_decide_logic ars_offset_logic ars_tcq_logic ars_model_logic
 all: build/rtl/ars_cal.vvp $(BENCH_LOGIC:%=build/rtl/%.vvp)
 build/rtl/ars_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
@@ -32,6 +33,15 @@ build/rtl/ars_cal.vvp: $(RTL)
 build/rtl/%.vvp: benches/%.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s $* $< $(RTL)
+
+# the real-number model's benches (Icarus images that scripts/model_bench.py runs): decision time
+# against overdrive, the 10,000-decision PRBS record and the 1,000-draw yield record (both with
+# ars_cal in the loop)
+MODEL_TB := ars_tdec_tb ars_prbs_tb ars_yield_tb
+all: $(MODEL_TB:%=build/model/%.vvp)
+build/model/%.vvp: model/%.sv model/ars_model.sv $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ -s $* $< model/ars_model.sv $(RTL)
 
 # the crossings (issue item 7), outside CI: every block bench at every crossing corner of
 # signoff/crossings/ars_crossings.toml; the results are tabled in doc/crossings.md
@@ -43,6 +53,35 @@ crossings: all
 	  case $$c in ss*) t=-40;; *) t=105;; esac; \
 	  signoff sim signoff/crossings/ars_crossings.toml $$b --corner $$c -j 1 --samples 0 --at temp=$$t; \
 	  done; done
+
+# offset_trim with every pass, outside CI: CI's run reads passes 0 to 3; this one goes on to the DAC
+# range and step at the pins (trim 0 and 63) and the residual with 2 mV left on the line during CAL
+# (review R7), for CORNER's ten samples at 1.08 V
+CORNER ?= tt
+.PHONY: offset-full
+offset-full: all
+	ARS_OFFSET_FULL=1 signoff sim signoff/ars.toml offset_trim --corner $(CORNER) --at vdd=1.08 \
+	  -j 2 --out build/offset_full/$(CORNER)
+
+# the calibration logic through the kit's stock OpenROAD flow, alone (CI runs it as bench flow)
+.PHONY: flow
+flow:
+	bash flow/run_flow.sh build/flow
+
+# the datasheet plots (outside CI) from a finished `signoff run signoff/ars.toml`: a venv with
+# matplotlib (no Python of the machine image has it), the plot script's tests and its drawing check
+# in it, then the plots into doc/
+PLOT_SPEC ?= build/signoff/ars/spec
+.PHONY: plots
+plots: build/plotenv/ok
+	build/plotenv/bin/python -m unittest discover -s tests -p test_plots.py
+	cd tests && ../build/plotenv/bin/python -m unittest plots_drawn_check
+	build/plotenv/bin/python scripts/plots.py $(PLOT_SPEC)
+build/plotenv/ok:
+	rm -rf build/plotenv
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib==3.11.2
+	touch $@
 
 .PHONY: decide test unit clean
 # the main job: the decide bench at typical, printing its decisions

@@ -5,11 +5,12 @@
 // (input above the offset). The final code is the largest input with dec = 0, so the offset is
 // that input plus half a step. A pass is one guard cycle at 0 V and then `nbits` trials from
 // bit 9 down; its result holds until the next pass. Fixed schedule, in cycles from reset release:
-//   pass 0 at 14: mid CM, trimmed, 8 bits    pass 1 at 24: CM 0.6 V     pass 2 at 34: CM VDD
-//   pass 3 at 44: trim forced to 32 (untrimmed), 8 bits
-//   pass 4 at 54: trim 0, 6 bits             pass 5 at 62: trim 63, 6 bits (DAC range and step)
-//   calibration starts at 2 and again at 70 (the bench leaves 2 mV on the line then)
-//   pass 6 at 82: mid CM, with the second trim; the schedule ends at 92.
+//   pass 0 at 19: mid CM, trimmed, 8 bits    pass 1 at 29: CM 0.6 V     pass 2 at 39: CM VDD
+//   pass 3 at 49: trim forced to 32 (untrimmed), 8 bits
+//   pass 4 at 59: trim 0, 6 bits             pass 5 at 67: trim 63, 6 bits (DAC range and step)
+//   calibration starts at 2 and again at 75 (the bench leaves 2 mV on the line then); each
+//   takes 15 cycles (ars_cal: two settling cycles, six trials of two cycles)
+//   pass 6 at 92: mid CM, with the second trim; the schedule ends at 102.
 // held = 1 (the analog side holds a code found at the other temperature end): no calibration,
 // pass 0 at cycle 3 with the held code, then pass 3 (untrimmed) at 13; the schedule ends at 23.
 // wide = 1 in passes 3..5: the analog side then scales the DAC to +/-64 mV, else +/-16 mV. It is
@@ -42,7 +43,7 @@ module ars_offset_logic (
         if (!rst_n)             cyc <= 8'd0;
         else if (cyc != 8'd255) cyc <= cyc + 8'd1;
 
-    assign start = !held && ((cyc >= 8'd2 && cyc < 8'd5) || (cyc >= 8'd70 && cyc < 8'd73));
+    assign start = !held && ((cyc >= 8'd2 && cyc < 8'd5) || (cyc >= 8'd75 && cyc < 8'd78));
 
     always_comb begin
         pass = 3'd7; first = 8'd0; nbits = 4'd8;
@@ -50,14 +51,14 @@ module ars_offset_logic (
             if      (cyc >= 8'd13)             begin pass = 3'd3; first = 8'd13; end
             else if (cyc >= 8'd3)              begin pass = 3'd0; first = 8'd3; end
         end
-        else if (cyc >= 8'd82)                 begin pass = 3'd6; first = 8'd82; end
-        else if (cyc >= 8'd70)                 begin pass = 3'd7; end
-        else if (cyc >= 8'd62)                 begin pass = 3'd5; first = 8'd62; nbits = 4'd6; end
-        else if (cyc >= 8'd54)                 begin pass = 3'd4; first = 8'd54; nbits = 4'd6; end
-        else if (cyc >= 8'd44)                 begin pass = 3'd3; first = 8'd44; end
-        else if (cyc >= 8'd34)                 begin pass = 3'd2; first = 8'd34; end
-        else if (cyc >= 8'd24)                 begin pass = 3'd1; first = 8'd24; end
-        else if (cyc >= 8'd14)                 begin pass = 3'd0; first = 8'd14; end
+        else if (cyc >= 8'd92)                 begin pass = 3'd6; first = 8'd92; end
+        else if (cyc >= 8'd75)                 begin pass = 3'd7; end
+        else if (cyc >= 8'd67)                 begin pass = 3'd5; first = 8'd67; nbits = 4'd6; end
+        else if (cyc >= 8'd59)                 begin pass = 3'd4; first = 8'd59; nbits = 4'd6; end
+        else if (cyc >= 8'd49)                 begin pass = 3'd3; first = 8'd49; end
+        else if (cyc >= 8'd39)                 begin pass = 3'd2; first = 8'd39; end
+        else if (cyc >= 8'd29)                 begin pass = 3'd1; first = 8'd29; end
+        else if (cyc >= 8'd19)                 begin pass = 3'd0; first = 8'd19; end
         step   = 4'(cyc - first);
         active = (pass != 3'd7) && (cyc - first) < 8'(nbits + 4'd2);
     end

@@ -4,8 +4,8 @@
 // `after` rises: the analog side then drives the threshold +/-1 mV, the sign from `sgn`, which
 // toggles every cycle. Each trial is held for two cycles and only the second decision is read,
 // so the part of the previous input left on the plates (ISI) is of the same value and cannot
-// flip a trial. Schedule in cycles from reset release: calibration starts at 2, the search at
-// 14 (2 guard cycles, then bits 9..0, two cycles each), `after` from 36.
+// flip a trial. Schedule in cycles from reset release: calibration starts at 2 (15 cycles), the
+// search at 19 (2 guard cycles, then bits 9..0, two cycles each), `after` from 41.
 `timescale 1ns/1ps
 module ars_tcq_logic (
     input  logic       clk,
@@ -29,7 +29,7 @@ module ars_tcq_logic (
         if (!rst_n)             cyc <= 8'd0;
         else if (cyc != 8'd255) cyc <= cyc + 8'd1;
 
-    assign step  = 5'(cyc - 8'd14);
+    assign step  = 5'(cyc - 8'd19);
     assign bit_i = 4'(4'd9 - 4'((step - 5'd2) >> 1));
 
     always_ff @(posedge clk or negedge rst_n)
@@ -39,13 +39,13 @@ module ars_tcq_logic (
             sgn      <= 1'b0;
         end else begin
             sgn <= ~sgn;
-            if (cyc >= 8'd14 && cyc < 8'd36) begin
+            if (cyc >= 8'd19 && cyc < 8'd41) begin
                 if (step < 5'd2) vin_code <= 10'd512;               // guard, trial of bit 9
                 else if (step[0]) begin                             // second cycle of a trial
                     if (dec) vin_code[bit_i] <= 1'b0;
                     if (bit_i != 4'd0) vin_code[bit_i - 4'd1] <= 1'b1;
                 end
             end
-            if (cyc == 8'd35) after <= 1'b1;
+            if (cyc == 8'd40) after <= 1'b1;
         end
 endmodule

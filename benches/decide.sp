@@ -31,8 +31,8 @@ VCLK clk_s 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 VST  start 0 pwl(0 0 16n 0 16.05n {vdd})
-* common mode: mid during calibration, then 0.6 V, mid, VDD (jumps at clock rises 16, 26, 36)
-VCM  vcm 0 pwl(0 {vcm_mid} 81n {vcm_mid} 81.05n 0.6 131n 0.6 131.05n {vcm_mid} 181n {vcm_mid} 181.05n {vdd})
+* common mode: mid during calibration, then 0.6 V, mid, VDD (jumps at clock rises 21, 31, 41)
+VCM  vcm 0 pwl(0 {vcm_mid} 106n {vcm_mid} 106.05n 0.6 156n 0.6 156.05n {vcm_mid} 206n {vcm_mid} 206.05n {vdd})
 * line sources: +/-2.5 mV each side from the PRBS bit once the search is done; idle before
 BP   inp_s 0 v = v(vcm) + 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
 BN   inn_s 0 v = v(vcm) - 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
@@ -66,16 +66,16 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t
 * reltol 1e-3, 50 ps step limit: at tt the code, decisions, Vsd figures and isi_pct (0.013 against
 * 0.011 %) agreed with reltol 1e-4 and 5 ps, in 0.4 of the time (doc/failures.md, CI time)
 option reltol=1e-3
-* to 232 ns: the last cycle's next TRK rise (its track start, for isi_pct) is inside the run
-tran 50p 232n
+* to 257 ns: the last cycle's next TRK rise (its track start, for isi_pct) is inside the run
+tran 50p 257n
 * the code the search left, read in the idle cycle before the PRBS starts
-meas tran c5 find v(t5_a) at=80n
-meas tran c4 find v(t4_a) at=80n
-meas tran c3 find v(t3_a) at=80n
-meas tran c2 find v(t2_a) at=80n
-meas tran c1 find v(t1_a) at=80n
-meas tran c0 find v(t0_a) at=80n
-meas tran dn find v(done_a) at=80n
+meas tran c5 find v(t5_a) at=105n
+meas tran c4 find v(t4_a) at=105n
+meas tran c3 find v(t3_a) at=105n
+meas tran c2 find v(t2_a) at=105n
+meas tran c1 find v(t1_a) at=105n
+meas tran c0 find v(t0_a) at=105n
+meas tran dn find v(done_a) at=105n
 let code = (32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0)/vdd_c
 let wrong = 0
 let judged = 0
@@ -94,11 +94,11 @@ let sx = 0
 let sy = 0
 let sxx = 0
 let sxy = 0
-let k = 16
-while k lt 46
-  if k ne 16
-   if k ne 26
-    if k ne 36
+let k = 21
+while k lt 51
+  if k ne 21
+   if k ne 31
+    if k ne 41
       let tin = 1n + 5n*k + 2.3n
       let tout = 1n + 5n*(k+1) - 0.1n
       meas tran vd find v(vdiff) at=$&tin
@@ -115,11 +115,11 @@ while k lt 46
       meas tran vcs find v(xtop.xcore.xpre.cs) at=$&tst
       meas tran vop find v(xtop.vop) at=$&tst
       meas tran von find v(xtop.von) at=$&tst
-      if k gt 36
+      if k gt 41
         let x = vdd_c - vcs
         let tail_vsd = (tail_vsd + x - abs(tail_vsd - x))/2
       end
-      if k lt 26
+      if k lt 31
         let x = vcs - (vop + von + abs(vop - von))/2
         let pair_vsd = (pair_vsd + x - abs(pair_vsd - x))/2
       end
@@ -135,7 +135,7 @@ while k lt 46
       let sxy = sxy + vd*vpl
       let xp = 1000*vpl
       echo "cycle $&k plate_mv $&xp"
-      if (k eq 25) | (k eq 35) | (k eq 45)
+      if (k eq 30) | (k eq 40) | (k eq 50)
         let a = (sn*sxy - sx*sy)/(sn*sxx - sx*sx)
         let b = (sy - a*sx)/sn
         let x = abs(a)

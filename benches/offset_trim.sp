@@ -5,6 +5,10 @@ offset_trim: trim search, residual, untrimmed offset, CM shift, DAC range and st
 * held = 1: no search; the T pins take the fixed code `code` (found by an earlier run at the other
 * temperature end) for pass 0, and the logic's 32 for the untrimmed pass 3 that follows;
 * short = 1: only pass 0 (the 1.0 V stretch).
+* full = 0 (CI): passes 0 to 3, the transient ends after pass 3's read (held: pass 0 alone); full =
+* 1 (make offset-full) goes on to passes 4 to 6 (DAC range and step at the pins, residual with 2 mV
+* left on the line during CAL) and, held, to pass 3 (the untrimmed offset at the other end). The
+* schedule is the same, so the passes CI reads read the same in both.
 * Pass p's result is read 2.5 ns after the clock rise that resolves its last bit.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
@@ -14,6 +18,8 @@ offset_trim: trim search, residual, untrimmed offset, CM shift, DAC range and st
 .options rshunt=1e9
 .param held = 0 code = 32
 .param short = 0
+.param full = 0
+.csparam fullc = {full}
 .csparam shortc = {short}
 .param vcm_mid = {(0.6 + vdd)/2}
 .csparam vh = {vdd/2}
@@ -28,9 +34,9 @@ XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 12n 0 12.05n {vdd})
 * common mode by pass: mid, 0.6 V for pass 1, VDD for pass 2, mid after (jumps between a pass's
 * read and the next pass's guard cycles)
-VCM  vcm 0 pwl(0 {vcm_mid} 133.6n {vcm_mid} 133.7n 0.6 183.6n 0.6 183.7n {vdd} 233.6n {vdd} 233.7n {vcm_mid})
+VCM  vcm 0 pwl(0 {vcm_mid} 158.6n {vcm_mid} 158.7n 0.6 208.6n 0.6 208.7n {vdd} 258.6n {vdd} 258.7n {vcm_mid})
 * 2 mV left on the line during the second calibration (after pass 5's read until pass 6)
-VLIV live 0 pwl(0 0 363.8n 0 363.9n 2m 421n 2m 421.1n 0)
+VLIV live 0 pwl(0 0 388.8n 0 388.9n 2m 471n 2m 471.1n 0)
 * input DAC of the search: +/-16 mV (or +/-64 mV with wide) for codes 0..1023, 0 V at 512
 BDAC vdac 0 v = (1 + 3*v(wide_a)/{vdd})*16m*((v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64
 + + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0))/{vdd} - 512)/512
@@ -68,24 +74,32 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d c9_d c8_d c7_d c6_d c5_d
 * trim code and pass 0 as with reltol 1e-4 and 5 ps, in 0.47 of the time (doc/failures.md, CI time)
 option reltol=1e-3
 if heldc eq 1
-  tran 50p 130n
+  if fullc eq 1
+    tran 50p 130n
+  else
+    tran 50p 80n
+  end
 else
   if shortc eq 1
-    tran 50p 135n
+    tran 50p 160n
   else
-    tran 50p 475n
+    if fullc eq 1
+      tran 50p 525n
+    else
+      tran 50p 310n
+    end
   end
 end
 * the read times of passes 0..6 (pass 0 at 78.5 ns when held), and their steps in codes:
 * 8-bit passes resolve 4 codes, the 6-bit passes 4 and 5 16
 let tread = vector(7)
-let tread[0] = 133.5n - 55n*heldc
-let tread[1] = 183.5n
-let tread[2] = 233.5n
-let tread[3] = 283.5n - 155n*heldc
-let tread[4] = 323.5n
-let tread[5] = 363.5n
-let tread[6] = 473.5n
+let tread[0] = 158.5n - 80n*heldc
+let tread[1] = 208.5n
+let tread[2] = 258.5n
+let tread[3] = 308.5n - 180n*heldc
+let tread[4] = 348.5n
+let tread[5] = 388.5n
+let tread[6] = 523.5n
 let ncode = vector(7)
 let ncode = ncode*0 + 4
 let ncode[4] = 16
@@ -97,7 +111,12 @@ if shortc eq 1
   let plast = 0
 end
 if heldc eq 1
-  let plast = 3
+  let plast = 3*fullc
+end
+if shortc eq 0
+  if fullc eq 0
+    let plast = 3
+  end
 end
 while p le plast
   if heldc eq 1
@@ -121,24 +140,28 @@ let o5 = offsv[5]
 let o6 = offsv[6]
 echo "pass0_mv = $&o0"
 if heldc eq 1
-  echo "pass3_mv = $&o3"
+  if fullc eq 1
+    echo "pass3_mv = $&o3"
+  end
 end
 if shortc eq 0
   echo "pass1_mv = $&o1"
   echo "pass2_mv = $&o2"
   echo "pass3_mv = $&o3"
-  echo "pass4_mv = $&o4"
-  echo "pass5_mv = $&o5"
-  echo "pass6_mv = $&o6"
+  if fullc eq 1
+    echo "pass4_mv = $&o4"
+    echo "pass5_mv = $&o5"
+    echo "pass6_mv = $&o6"
+  end
 end
 if heldc eq 0
-  meas tran k5 find v(t5) at=130n
-  meas tran k4 find v(t4) at=130n
-  meas tran k3 find v(t3) at=130n
-  meas tran k2 find v(t2) at=130n
-  meas tran k1 find v(t1) at=130n
-  meas tran k0 find v(t0) at=130n
-  meas tran dn find v(done_a) at=130n
+  meas tran k5 find v(t5) at=155n
+  meas tran k4 find v(t4) at=155n
+  meas tran k3 find v(t3) at=155n
+  meas tran k2 find v(t2) at=155n
+  meas tran k1 find v(t1) at=155n
+  meas tran k0 find v(t0) at=155n
+  meas tran dn find v(done_a) at=155n
   let code = (32*(k5 gt vh) + 16*(k4 gt vh) + 8*(k3 gt vh) + 4*(k2 gt vh) + 2*(k1 gt vh) + (k0 gt vh))
   let dn = dn gt vh
   echo "search_done = $&dn"

@@ -3,8 +3,8 @@ powerup: calibration and decisions from supplies ramped from 0 V (deck of the po
 * twice: ramp = 1, VDD, VSHIFT and the IBIAS source rise from 0 V in 20 ns; ramp = 0, the same
 * schedule from a settled operating point. The clock runs from 21 ns; rst_n of the logic rises
 * at 23 ns and start at 32 ns, so that ars_cal's first trial is decided 28.5 ns after the ramp
-* (at 48.5 ns) and done rises at 76 ns. Then +/-5 mV from a PRBS7 at CM 0.6 V (cycles 12-17),
-* mid (18-23) and VDD (24-29), the first cycle after each jump a guard; 15 decisions judged.
+* (at 48.5 ns) and done rises at 101 ns. Then +/-5 mV from a PRBS7 at CM 0.6 V (cycles 17-22),
+* mid (23-28) and VDD (29-34), the first cycle after each jump a guard; 15 decisions judged.
 .include $ROOT/cells/ars_core.spice
 .include $ROOT/cells/ars_top.spice
 * 1 GOhm from every node to ground, as in the other whole-macro benches (operating point)
@@ -22,8 +22,8 @@ VCLK clk_s 0 pulse(0 {vdd} 21n 50p 50p 2.45n 5n)
 XBCK clk clk_s vdd 0 sg13g2_buf_4
 VRST rst_n 0 pwl(0 0 23n 0 23.05n {vdd})
 VST  start 0 pwl(0 0 32n 0 32.05n {vdd})
-* common mode follows VDD's ramp at mid; 0.6 V, mid, VDD from cycles 12, 18, 24
-BCM  vcm 0 v = (time < 81n) ? (0.6 + v(vdd))/2 : ((time < 111n) ? 0.6 : ((time < 141n) ? {vcm_mid} : v(vdd)))
+* common mode follows VDD's ramp at mid; 0.6 V, mid, VDD from cycles 17, 23, 29
+BCM  vcm 0 v = (time < 106n) ? (0.6 + v(vdd))/2 : ((time < 136n) ? 0.6 : ((time < 166n) ? {vcm_mid} : v(vdd)))
 BP   inp_s 0 v = v(vcm) + 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
 BN   inn_s 0 v = v(vcm) - 2.5m*(2*v(dbit_a)/{vdd} - 1)*v(done_a)/{vdd}
 RSP  inp_s inp 1k
@@ -45,22 +45,22 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t
 .control
 * reltol 1e-3, 50 ps step limit, as in offset_trim
 option reltol=1e-3
-tran 50p 171n
-meas tran c5 find v(t5_a) at=80n
-meas tran c4 find v(t4_a) at=80n
-meas tran c3 find v(t3_a) at=80n
-meas tran c2 find v(t2_a) at=80n
-meas tran c1 find v(t1_a) at=80n
-meas tran c0 find v(t0_a) at=80n
-meas tran dn find v(done_a) at=80n
+tran 50p 196n
+meas tran c5 find v(t5_a) at=105n
+meas tran c4 find v(t4_a) at=105n
+meas tran c3 find v(t3_a) at=105n
+meas tran c2 find v(t2_a) at=105n
+meas tran c1 find v(t1_a) at=105n
+meas tran c0 find v(t0_a) at=105n
+meas tran dn find v(done_a) at=105n
 let code = (32*(c5 gt vh) + 16*(c4 gt vh) + 8*(c3 gt vh) + 4*(c2 gt vh) + 2*(c1 gt vh) + (c0 gt vh))
 let dn = dn gt vh
 let wrong = 0
 let judged = 0
-let k = 13
-while k lt 30
-  if k ne 18
-   if k ne 24
+let k = 18
+while k lt 35
+  if k ne 23
+   if k ne 29
       let tin = 21n + 5n*k + 2.3n
       let tout = 21n + 5n*(k+1) - 0.1n
       meas tran vd find v(vdiff) at=$&tin

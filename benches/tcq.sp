@@ -3,7 +3,7 @@ tcq: CLK pin fall to OUT at 1 mV overdrive, both signs, after calibration
 * then a search of the trimmed comparator's threshold (its last input plus half a step), then
 * the bench drives the threshold +/-1 mV at mid common mode, the sign alternating each cycle, so
 * OUT toggles at every decision. tcq_ns is the largest delay from the CLK pin crossing VDD/2
-* falling to OUT crossing VDD/2, over ten decisions (five of each sign, cycles 37 to 46); a
+* falling to OUT crossing VDD/2, over ten decisions (five of each sign, cycles 42 to 51); a
 * decision that does not toggle OUT reads as more than 5 ns. (d_cosim's Icarus image runs once a
 * process, so the threshold and the overdrive share one transient.)
 * Paths of the decision that sets tcq_ns (they add up to it): clk_to_trk_ps CLK pin to TRK falling
@@ -52,10 +52,13 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d after_d sgn_d c9_d c8_d c7_d c6
 .save v(clk) v(out) v(valid) v(done_a) v(after_a) v(vdac) v(vin)
 .save v(xtop.trk) v(xtop.trkb_bst) v(xtop.lclk) v(xtop.xcore.xlat.oa) v(xtop.xcore.xlat.ob)
 .control
-tran 5p 246n
-meas tran dn find v(done_a) at=70n
-meas tran af find v(after_a) at=195n
-meas tran vx find v(vdac) at=195n
+* reltol 1e-3 and a 20 ps step limit: at ss -40 C tcq_ns read 1.2677 ns against 1.2746 ns with
+* reltol 1e-4 and 5 ps, in 0.42 of the time (doc/failures.md, CI time)
+option reltol=1e-3
+tran 20p 271n
+meas tran dn find v(done_a) at=95n
+meas tran af find v(after_a) at=220n
+meas tran vx find v(vdac) at=220n
 let vth_mv = (vx + 16m/1024)*1e3
 let bad = (dn lt vh) + (af lt vh)
 if bad gt 0
@@ -65,8 +68,8 @@ let dab = abs(v(xtop.xcore.xlat.oa) - v(xtop.xcore.xlat.ob))
 let worst = 0
 let pth = vector(5)
 let miss = 0
-let k = 37
-while k lt 47
+let k = 42
+while k lt 52
   let tf = 11n + 5n*k + 2.4n
 * a measure that fails keeps its old value: each is cleared first and checked after
   let tc = 0

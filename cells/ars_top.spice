@@ -18,6 +18,12 @@ xclk  VDD VSS CLK VALIDI TRKB_BST TRK LCLK PRE PREB ars_clkgen
 xcal  VDD VSS INP INN CALI CALB ars_caltg
 xdac  VDD VSS PB TI0 TI1 TI2 TI3 TI4 TI5 VOP VON ars_trimdac
 xcore VDD VSS VSHIFT VR INP INN PB TRK TRKB_BST LCLK PRE PREB VOP VON OUTI OUTBI VALIDI ars_core
+* preamp output equalizer during PRE (after the decision, until the next track): the latch's
+* decision kicks VOP - VON and the preamp's output (about 1.7 ns) kept part of it into the next
+* decision, a memory of the last decision of 1.63 mV at the pins at tt (thresholds after a 0 and
+* after a 1, model_core); with it 0.81 mV, what is left being the plates' ISI (doc/failures.md).
+* Outside the drawn core for now: the preamp's leaf is drawn without it.
+xeq   VOP PRE VON VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * outputs leave through stdcell buffers, so the latch never sees the pin load
 xbo   OUT OUTI VDD VSS sg13g2_buf_2
 xbob  OUTB OUTBI VDD VSS sg13g2_buf_2

@@ -42,8 +42,8 @@ C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=GB}
 C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {dV resistor about 2 kOhm: 3 uA x R1 = 6 mV sets the DAC range (about +/-23 mV at the pins, step 0.73 mV, F4; the mirrors add about 7 uA of the total that dV does not set); rppd for its low tempco (170 ppm/K); small dV keeps the pair's tanh compression under 4 % cold} 540 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R1 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {dV resistor about 3 kOhm: 3 uA x R1 = 9.6 mV sets the DAC range (7.5 um gave +/-19.2 mV at the pins with the shifter's measured a = 0.54, 3.0 sigma of the untrimmed offset: the model's yield record; 12 um: about +/-24.6 mV and 0.78 mV a step at tt, +/-19 mV at ss, +/-31 mV at ff, blk_preamp with a = 0.54, F4); rppd for its low tempco (170 ppm/K); dV stays small against the pair's tanh} 540 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -430 0 0 {name=l17 lab=GB}
 C {lab_pin.sym} 600 -370 0 0 {name=l18 lab=GA}
 C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=R2 w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -1,8 +1,11 @@
 // ars_cal: successive-approximation offset search for AwareRailSlicer.
 // start (rising) -> raise cal (the caltg shorts INP to INN), wait SETTLE cycles, then six trials
-// MSB first: a trial bit is set at one CLK rise, the comparator decides at the CLK fall, and the
-// next rise reads dec (OUT) and keeps the bit when dec = 0. A high dec means VOP - VON is still
-// positive with the trial, and a trim bit steers its current to VOP, so that bit is cleared.
+// MSB first, two cycles each: a trial bit is set at a CLK rise, the decision at the fall just
+// after is ignored, and the rise two cycles after the set reads dec (OUT) of the second fall and
+// keeps the bit when dec = 0. A DAC step reaches VOP - VON with a time constant of about 1.7 ns,
+// and the first fall comes about 1.3 ns after the bit in the benches. A high dec means
+// VOP - VON is still positive with the trial, and a trim bit steers its current to VOP, so that
+// bit is cleared.
 // Then cal falls, trim is held and done rises. Asynchronous reset, synchronous release.
 `timescale 1ns/1ps
 module ars_cal #(
@@ -23,6 +26,7 @@ module ars_cal #(
     state_t     state;
     logic [2:0] bit_i;                  // bit under trial, 5 down to 0
     logic [1:0] wait_n;                 // settling cycles left
+    logic       read_q;                 // this rise reads the trial's decision (else it lets it settle)
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_sync_n, rst_q1} <= 2'b00;
@@ -34,6 +38,7 @@ module ars_cal #(
             start_q <= 1'b0;
             bit_i   <= 3'd5;
             wait_n  <= 2'd0;
+            read_q  <= 1'b0;
             cal     <= 1'b0;
             trim    <= 6'b100000;       // mid scale until the first search
             done    <= 1'b0;
@@ -50,9 +55,11 @@ module ars_cal #(
                         wait_n <= 2'(SETTLE - 1);
                     end
                 SETTLING:
-                    if (wait_n == 2'd0) state <= TRIAL;
+                    if (wait_n == 2'd0) begin state <= TRIAL; read_q <= 1'b1; end
                     else                wait_n <= wait_n - 2'd1;
-                TRIAL: begin
+                TRIAL: if (!read_q) read_q <= 1'b1;
+                else begin
+                    read_q <= 1'b0;
                     if (dec) trim[bit_i] <= 1'b0;
                     if (bit_i == 3'd0) begin
                         state <= FINISHED;

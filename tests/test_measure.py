@@ -116,7 +116,7 @@ trim_code = 29
 
 
 class OffsetTrim(unittest.TestCase):
-    WANT = offset_trim.PASSES + ('trim_code', 'search_done')
+    WANT = offset_trim.PASSES_FULL + ('trim_code', 'search_done')
 
     def derive(self, log):
         main = offset_trim.figures(log, self.WANT)
@@ -135,6 +135,22 @@ class OffsetTrim(unittest.TestCase):
         self.assertAlmostEqual(d['dac_corr_mv'], -4.5)           # -4.2 - 0.3
         self.assertAlmostEqual(d['dac_corr_other_mv'], -5.3)     # -6.0 - (-0.7)
         self.assertEqual(d['trim_code'], 29)
+
+    def test_ci_passes_alone(self):
+        # CI's run reads passes 0 to 3: the same figures, without the DAC range, step and live residual
+        main = offset_trim.figures(MAIN_LOG, offset_trim.PASSES + ('trim_code', 'search_done'))
+        d = offset_trim.derive(main, {'pass0_mv': -0.7, 'pass3_mv': -6.0}, {'cal_r_ohm': 222.0})
+        self.assertAlmostEqual(d['residual_mv'], 0.3)
+        self.assertAlmostEqual(d['cm_shift_mv'], 1.5)
+        self.assertAlmostEqual(d['dac_corr_mv'], -4.5)
+        self.assertNotIn('dac_step_mv', d)
+        # CI's held run reads pass 0 alone: no split of the held residual
+        d = offset_trim.derive(main, {'pass0_mv': -0.7}, {'cal_r_ohm': 222.0})
+        self.assertAlmostEqual(d['residual_held_mv'], 0.7)
+        self.assertNotIn('untrimmed_other_mv', d)
+        with self.assertRaises(offset_trim.BenchError):
+            offset_trim.figures(MAIN_LOG.replace('pass3_mv = -4.2\n', ''),
+                                offset_trim.PASSES + ('trim_code', 'search_done'))
 
     def test_cm_shift_either_order(self):
         swapped = MAIN_LOG.replace('pass1_mv = -0.5', 'pass1_mv = 1.0').replace('pass2_mv = 1.0', 'pass2_mv = -0.5')

@@ -54,15 +54,15 @@ module bench_logic_tb;
     real lsb, res;
     always @(negedge clk) begin
         case (cyc)
-            24:  begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass0 trimmed", res, thr(trim_o), 0.07); end
-            54:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass3 trim 32", res, thr(6'd32), 0.26); end
-            62:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass4 trim 0", res, thr(6'd0), 1.01); end
-            70:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass5 trim 63", res, thr(6'd63), 1.01); end
-            92:  begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass6 trimmed again", res, thr(trim_o), 0.07); end
+            29:  begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass0 trimmed", res, thr(trim_o), 0.07); end
+            59:  begin res = vin(code_o, wide_o) + 4*64.0/1024;    check("pass3 trim 32", res, thr(6'd32), 0.26); end
+            67:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass4 trim 0", res, thr(6'd0), 1.01); end
+            75:  begin res = vin(code_o, wide_o) + 16*64.0/1024;   check("pass5 trim 63", res, thr(6'd63), 1.01); end
+            102: begin res = vin(code_o, wide_o) + 4*16.0/1024;    check("pass6 trimmed again", res, thr(trim_o), 0.07); end
             13:  begin res = vin(code_h, wide_h) + 4*16.0/1024;    check("held pass0 code 20", res, thr(6'd20), 0.07); end
             23:  begin res = vin(code_h, wide_h) + 4*64.0/1024;    check("held pass3 trim 32", res, thr(6'd32), 0.26); end
-            40:  begin res = vin(code_t, 1'b0) + 16.0/1024;        check("tcq threshold", res, thr(trim_t), 0.04); end
-            110: begin
+            45:  begin res = vin(code_t, 1'b0) + 16.0/1024;        check("tcq threshold", res, thr(trim_t), 0.04); end
+            120: begin
                 if (!done_o || !done_t) begin $display("FAIL search not done"); fails = fails + 1; end
                 if (!after_t) begin $display("FAIL tcq overdrive never started"); fails = fails + 1; end
                 $display("trim %0d, %0d failures", trim_o, fails);

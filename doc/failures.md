@@ -255,6 +255,20 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   to the wrong end, and 3 to 4 mV means it stopped two to five steps off: the trials are not
   reliable. Not found; a guess to test first: each trial's bit change kicks PD (the units'
   shared gate, a diode node of about 1.6 uA) and the trial is decided before PD recovers. Listed.
+- **The trials were decided before the DAC step had settled** (the cause of the unreliable
+  searches above; offset_trim tt sample 7 of 31286b1, residual 6.06 mV, code 15). Read in a copy of
+  its run with VOP, VON, the gates and the T pins saved: a trim bit changes the T pins 1.02 ns
+  after the CLK rise (d_cosim's output delay of 1 ns: ngspice's default, which the decks keep)
+  and VOP - VON moves to its new level with a time constant of about 1.7 ns (PD was not saved, so
+  whether the pole is the preamp's output or the DAC's current is not known), so at the CLK fall
+  1.3 ns after the bit only about half of the step had arrived: at the
+  bit-4 trial VOP - VON read -10.6 mV at the fall against about -20.7 mV settled, the latch (its
+  trip in this sample at about -16 mV of VOP - VON) said 1 and the bit was cleared; the settled
+  trial would have kept it. Fix (ars_cal, design):
+  each trial holds two cycles and only the decision of its second fall is read (6.5 ns after the
+  bit); the search takes 15 cycles instead of 10, and every bench's schedule moves 5 cycles. Same
+  sample after the fix: code 19, residual 1.81 mV (passes 0 to 3, a scratch copy); ss sample 2
+  unchanged (0.94 mV, code 39).
 - **Power-up at ss: code 60 against 31** (powerup, ss, 4:1 and 8:1 alike). Read in a copy of the
   ramped run with the DAC nodes saved: the replica tail node CR, with the replica pair's n-wells
   on it, charges from 3.2 uA and reaches its level only about 45 ns after the ramp starts; the
@@ -272,6 +286,25 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   +/-9.5 mV (with the deck's a_DM 0.8) and its PD start current was 1:1; not taken, the DAC of
   c5c3e35 stands (see the trim searches above).
 
+## Model bench (scripts/model_bench.py)
+
+- **The core's decisions at 0.1 and 0.3 mV came out of the wrong sign** (model_core, tt, the
+  first version: the threshold searched two cycles a trial, then + and - each overdrive in
+  turn). Read in a copy of its run with the input and OUT saved: the search's trials after a 0
+  settle on a threshold near 0 mV, but a -0.116 mV and a -0.316 mV input after a 1 still gave 1,
+  and the threshold of a 0 -> 1 decision after a 0 is +0.578 mV (model_core's second version,
+  tt): the comparator remembers its last decision by at least 0.9 mV at the pins at tt. The latch
+  alone remembers too at ss 1.0 V (model_latch: a +0.1 and a +0.3 mV input after -10 mV decide 0).
+  A likely cause, not yet shown: the latch's decision kicks VOP and VON back through its input
+  pair, and the preamp's output (about 1.7 ns, above) keeps about 5 % of that kick into the next
+  decision. Not fixed (a design change to the preamp's output or the latch's input; it also
+  enters the offset searches, whose trials each follow the decision before). The bench: every
+  core decision now follows a 0 (a cycle at -8 mV before each trial and each overdrive), the
+  threshold is that of a 0 -> 1 decision, and the latch fit takes only its decisions of the right
+  sign (at least three). doc/design_review.rst lists it.
+- **`let bad = ($z32 > 1) ...` in model_preamp**: the control language read `>` as an output
+  redirect inside `let` ("ambiguous output redirect"). Fix: `gt`.
+
 ## CI time (F9)
 
 - **The first cut's CI took about 300 core-minutes of simulation** (offset_trim about 230: 40 runs of
@@ -285,6 +318,21 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   averages 8 cycles per common mode. offset_trim at tt: about 2.5 minutes a run (was about 10).
 - **A meas result named pdd made v(pdd) read the scalar** in the power bench's second window (the
   control language takes the vector of that name first). Fix: measures named avdd, avsh, avib.
+
+- **CI at 204 core-minutes on 8 cores** (.ci/run of 31286b1; offset_trim 118 of them, tcq 21,
+  stress 17, decide 13, blk_booster 12, power 7, powerup 7), over the 150 of issue 6, item 0.
+  Measured one run of each before and after, on copies of that run's folders:
+  offset_trim's CI run stops after pass 3 (the passes 4 to 6 of DAC range and step and of the
+  live residual move to `make offset-full`; passes 0 to 3 are the same transient, so they read
+  the same): the main run's transient is 310 ns instead of 500. A step ceiling of 100 ps instead
+  of 50 ps changed no figure there but saved only 4 %: not taken. blk_booster at a 5 ps step
+  ceiling instead of 1 ps: swing_max_v 0.3 to 0.8 mV lower, max_terminal_v up to 1.1 mV lower
+  (ss/ff -40 C, tt 105 C), in a fifth of the time. tcq at reltol 1e-3 and a 20 ps ceiling instead
+  of 1e-4 and 5 ps: tcq_ns 1.2677 against 1.2746 ns (ss -40 C), in 0.42 of the time (stop and
+  resume with a tighter reltol for the last decisions broke the measures: not kept). power at a
+  20 ps ceiling: power_mw 0.58415 against 0.58477 mW (tt), in half the time. KLU in place of
+  ngspice's sparse solver: 8 % faster and a pass-0 result 0.25 mV apart (the same size as the
+  search's resolution and the spread between step ceilings): not taken.
 
 ## Trim DAC and power-up (F3, F4)
 
