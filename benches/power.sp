@@ -62,7 +62,9 @@ CRW  trkb_r 0 15f
 BPR  pbr 0 v = {vdd}*max(-i(vddr), 0) + {vshift}*max(-i(vshr), 0)
 .save i(vdd) i(vsh) i(vib) v(ibias) v(out) v(pdd) v(psh) v(pbr)
 .control
-tran 5p 161n
+* 20 ps step limit: power_mw 0.58415 against 0.58477 mW with 5 ps (tt, the tree of 31286b1), in half
+* the time (doc/failures.md, CI time)
+tran 20p 161n
 let worst = 0
 let k = 0
 * the three windows in time order: mid from 21 ns, 0.6 V from 71 ns, VDD from 121 ns

@@ -6,7 +6,7 @@ review's cases 1 to 3 (section "Second review"), the findings F1 to F9 of its se
 the first cut", and what the runs found beside them. Severity: **high** can give a wrong decision
 or break a row of the specification; **medium** eats a margin or a budget of the plan; **low**
 costs a figure nothing gates. A figure names its bench, corner and the run that made it:
-*CI* is ``signoff run signoff/ars.toml`` of commit e22bf2c, whose design is that of the final commit (``.ci/run`` in a fresh clone),
+*CI* is ``signoff run signoff/ars.toml`` of commit f89c5e8 (``.ci/run`` in a fresh clone; the later commits change records and the power bench's step only),
 *block* a ``signoff sim`` of a block bench outside CI, and doc/crossings.md holds the crossing
 corners. doc/failures.md has each failure's cause and the attempts.
 
@@ -40,7 +40,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - medium
      - Cb 0.49 pF, 24u precharge switches; PRE ends from CD1, after the latch's reset kick
      - decide isi_pct (row decide_isi)
-     - 2.416 % at ss (CI): missed, signoff/pending; 1.50 % and 1.756 % in earlier runs of the same clock path
+     - 2.747 % at ss (CI): missed, signoff/pending; 2.416 % before the preamp output equalizer (CI of 31286b1)
    * - R4
      - preamp gain about 1, latch offset and noise reach the pins
      - medium
@@ -60,31 +60,32 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - S0 0.455 VDD (RTOP 24u); the preamp's current at 0.8 with its load L 1.3u lowers the
        output CM
      - decide pair_margin_v (row decide_pair_margin)
-     - 38.6 mV at ff 105 C (CI); negative at ff 1.08 V and 1.0 V (crossings): open, signoff/pending (crossings)
+     - 34.1 mV at ff 105 C (CI); negative at ff 1.08 V and 1.0 V (crossings): open, signoff/pending (crossings)
    * - R7
      - calibration short off at low common mode; a live line leaks through
      - low
      - transmission-gate short (ars_caltg), x4 stdcell drive on CAL/CALB
-     - blk_caltg cal_r_ohm; offset_trim residual_live_mv
+     - blk_caltg cal_r_ohm; offset_trim residual_live_mv (``make offset-full``, outside CI since f89c5e8)
      - 111 to 258 ohm over the crossings against 300 ohm (block, 6d77677); cal_r_ohm at most 223 ohm (CI, offset_trim); residual_live_mv up to 6.06 mV where the trim itself is off (offset_trimmed, pending)
    * - R8
      - minimum-length latch cannot regenerate at ss cold
      - high
      - new clock path and latch (F1); OA-OB and XA-XB equalised in reset
      - tcq tcq_ns (row tcq); blk_latch
-     - tcq 1.275 / 1.328 ns at ss -40 / 105 C (CI, the latch as schematic); 1.768 / 1.738 ns with the drawn latch (outside CI): missed, signoff/pending
+     - tcq 1.252 / 1.296 ns at ss -40 / 105 C (CI, the latch as schematic); 1.768 / 1.738 ns with the drawn latch (outside CI, e22bf2c): missed, signoff/pending
    * - R9
      - noise recipe integrates past the preamp's bandwidth
      - low
      - band-limiting MIM caps on VOP/VON; vn over a_DM * A, kT/C printed beside it
      - noise vn_mv_rms (an estimate from .noise)
-     - 0.281 mV at ff (CI)
+     - 0.283 mV at ff (CI)
    * - case 1
      - a held trim code drifts with temperature
      - medium
      - the DAC unit from its own replica pair at the main pair's density (a gm-based unit)
      - offset_trim residual_held_mv (row offset_held_temp)
-     - 12.44 mV (tt sample 7, CI): missed, signoff/pending
+     - 11.94 mV (ss sample 2, CI), 13 of 20 samples over 2 mV: missed, signoff/pending; the datasheet
+       requires a re-trim at the operating temperature
    * - case 2
      - the VSHIFT switch's n-well forward biased near VDD
      - high
@@ -110,24 +111,29 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - booster swing peak 1.36 V; S4's well; junction rows
      - stress max_terminal_v, pplus_over_nwell_v, nplus_below_sub_v; blk_booster mismatch rows
-     - 1.4518 V at ff -40 C in the bench's pin-load buffers, the macro's own devices 1.4266 V (CI): missed, signoff/pending; junction rows met (0.255 / 0.304 V)
+     - 1.4517 V at ff -40 C in the bench's pin-load buffers (CI): missed, signoff/pending; junction rows met (0.255 / 0.304 V)
    * - F3
      - calibration after power-up finds code 0
      - high
      - the DAC bias settles from the supply ramp (unit L 0.5u, 4:1 start current)
      - powerup powerup_wrong, code_steps (rows powerup_decide, powerup_code)
-     - 6 wrong, 28 steps at ss; tt and ff met (CI): missed, signoff/pending
+     - 6 wrong, code 48 against 31 (17 steps) at ss; tt and ff met (CI): missed, signoff/pending
    * - F4
      - DAC step twice the target
      - medium
-     - dV resistor and unit count for about +/-23 mV full scale
-     - offset_trim dac_step_mv, dac_range_mv
-     - full scale 22 to 44 mV, step 0.70 to 1.40 mV by sample (CI): the step target missed; the 1.6x unit tried and not kept
+     - dV resistor R1 12 um (7.5 um gave +/-19.2 mV at the pins, 3.0 sigma of the untrimmed offset,
+       which the model's yield record showed); the search reads each trial two cycles after the bit
+     - model blk_step_pin_mv (nominal, each corner); offset_trim dac_step_mv, dac_range_mv
+       (``make offset-full``); the model's yield record (row model_yield_worst)
+     - step 0.78 mV tt, 0.59 mV ss, 1.01 mV ff at the pins (CI, model bench): the 0.8 mV target
+       missed at ff only; offset_trimmed 1.56 mV worst (CI, met); the 1.6x unit tried and not kept
    * - F5
      - a held code drifts past 2 mV
      - medium
-     - as case 1; the split of the drift per sample is not made yet
-     - offset_trim residual_held_mv
+     - as case 1; the split per sample (untrimmed offset and DAC correction at both ends) is
+       printed by ``make offset-full``, outside CI; the trial fix of f89c5e8 finds the code right and
+       leaves the drift
+     - offset_trim residual_held_mv; untrimmed_other_mv, dac_corr_mv, dac_corr_other_mv
      - as case 1
    * - F6
      - R3 and R6 open at the corners
@@ -141,7 +147,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - the power bench prints each pin, window and the booster; preamp and PB mirrors at 0.8
        of their current after the extracted booster took 42 uW more
      - power power_mw (row power)
-     - 0.585 mW at tt (CI)
+     - 0.591 mW at tt (CI)
    * - F8
      - the review record split over two folders, in prose
      - low
@@ -153,7 +159,9 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - shorter benches (fewer passes and cycles, shorter searches), no row or sample dropped
      - .ci/run prints its CPU time
-     - 243.2 core-minutes (CI): missed, signoff/pending (ci_time)
+     - 150.0 core-minutes (CI of f89c5e8, 8 cores), with the model and flow benches added:
+       offset_trim's CI run ends after pass 3, tcq, power and blk_booster at coarser steps
+       (doc/failures.md, CI time)
    * - run
      - the latch kept its last decision (two equal signs decided 1, 0)
      - high
@@ -172,3 +180,22 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - none: a gain loss, not memory (the plate is reset each cycle); decide holds
      - blk_shift settle_err_pct
      - 5.6 to 14 % over the crossings (doc/crossings.md)
+   * - run
+     - the trim search decided each trial before the DAC step had settled (residual 6.06 mV)
+     - high
+     - ars_cal holds each trial two cycles and reads the second decision
+     - offset_trim residual_mv (row offset_trimmed); logic bench (the two-cycle schedule)
+     - 1.56 mV worst of 20 samples (CI): met
+   * - run
+     - the comparator remembers its last decision (1.63 mV at the pins at tt)
+     - medium
+     - an nMOS between VOP and VON during PRE (ars_top): 0.81 mV left, the plates' ISI
+     - model_core's threshold after a 0 and after a 1 (scratch copies of its run, tt)
+     - 0.81 mV (tt, outside CI); the core's decisions in the model bench follow a 0
+   * - model
+     - the model against the core (issue 7)
+     - medium
+     - ars_model, parameters from block benches at each corner
+     - model tdec_err_pct (row model_agree); model_prbs, model_yield_worst; the fault
+       trimdac_r1_unit_slip
+     - 4.89 % worst (ss, CI); 0 PRBS errors; 1.75 mV worst draw (ff)

@@ -5,7 +5,7 @@ at 200 MS/s with input common mode from 0.6 V to VDD, from 1.08 V to 1.32 V and 
 the lane receivers and signal-detect paths of Ethernet PHYs. Its input rides on a switched-capacitor
 level shifter (a cap_cmim plate charged to VSHIFT = 0.75 V and hung from the input by a transmission
 gate driven by a low-voltage clock booster), so a pMOS preamplifier sees VIN - VSHIFT at any input
-level up to the rail. A StrongARM latch with a NAND SR latch decides; a 6-bit current-steering trim
+level up to the rail. A StrongARM latch, with an output stage that holds its decision, decides; a 6-bit current-steering trim
 DAC, a calibration switch and a SystemVerilog successive-approximation search (`ars_cal`) trim its
 offset. The requirement is *AwareRailSlicer specification*; the plan is *AwareRailSlicer:
 architecture*, with the faults found in it in *AwareRailSlicer: design review of the plan*.
@@ -33,55 +33,60 @@ typed out from device tables by `cells/gen/mksch.py`; the tables hold the reason
 
 ## Results
 
-Figures from `.ci/run` (a fresh clone, empty HOME) of commit e22bf2c; the CI run of 66b2449 (same
-design, records changed) printed the same figures, and later commits change no circuit: `signoff run signoff/ars.toml`, worst over the corners, temperatures and mismatch
-samples each row names (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C). "Extracted" is what
-every whole-macro row simulates: the booster, the shifter pair and the preamp as their extracted
-leaves (capacitance), the latch, bias, clock generator, trim DAC and calibration switch as
-schematics. "Schematic" is the same bench with every leaf's schematic (`signoff sim ...
---schematic`, outside CI, on c5c3e35, named where run); "all drawn" adds the drawn latch (a copy of
-e22bf2c with the latch's layout key, outside CI).
+"Extracted (CI)" is `.ci/run` (a fresh clone, empty HOME) of commit f89c5e8: `signoff run
+signoff/ars.toml`, worst over the corners, temperatures and mismatch samples each row names (tt
+1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C), with the booster, the shifter pair and the preamp as
+their extracted leaves (capacitance) and the latch, bias, clock generator, trim DAC and calibration
+switch as schematics. "Schematic" is the same bench with every leaf's schematic (`signoff sim ...
+--schematic`, outside CI, on c5c3e35, before this issue's changes: named where run); "all drawn"
+adds the drawn latch (a copy of e22bf2c with the latch's layout key, outside CI). "Model" is
+ars_model in the same CI run, its parameters from the block benches at each corner.
 
-| row (specification) | bench, figure | schematic | extracted (CI) | all drawn | limit | status |
+| row (specification) | bench, figure | schematic | extracted (CI) | model (CI) | limit | status |
 |---|---|---|---|---|---|---|
-| decide_tt, decide | decide wrong_decisions | - | 0 (tt, ss, ff) | - | 0 | met |
-| tcq | tcq tcq_ns, ss -40 / 105 C | 1.243 / 1.256 ns | 1.275 / 1.328 ns | 1.768 / 1.738 ns | 1.5 ns | met on the schematic latch; missed with the drawn latch (pending latch_layout) |
-| offset_trimmed | offset_trim residual_mv | - | 6.06 mV (tt sample 7); ss sample 7 no value | - | 2 mV | missed, pending |
-| offset_sigma_untrimmed | offset_trim untrimmed_mv | - | not measured (ss sample 7) | - | reported | - |
-| stress | stress max_terminal_v | - | 1.4518 V (ff -40 C, the bench's pin-load buffers; the macro's own 1.4266 V) | - | 1.45 V | missed, pending |
+| decide_tt, decide | decide wrong_decisions | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs, tt ss ff) | 0 | met |
+| tcq | tcq tcq_ns, ss -40 / 105 C | 1.243 / 1.256 ns (c5c3e35) | 1.252 / 1.296 ns; all drawn 1.768 / 1.738 ns (e22bf2c) | - | 1.5 ns | met with the schematic latch; missed with the drawn latch (pending latch_layout) |
+| offset_trimmed | offset_trim residual_mv | - | 1.56 mV (tt sample 7); ss 1.19 mV | worst of 1,000 draws 1.75 mV (ff; model_yield_worst) | 2 mV | met |
+| offset_sigma_untrimmed | offset_trim untrimmed_mv | - | 5.46 mV tt, 6.15 mV ss | - | reported | - |
+| stress | stress max_terminal_v | - | 1.4517 V (ff -40 C, in the bench's pin-load buffers) | - | 1.45 V | missed, pending |
 | startup | stress startup_cycles | - | 2 (ss -40 C) | - | 4 | met |
-| noise | noise vn_mv_rms (an estimate from .noise) | - | 0.281 mV (ff) | - | 0.8 mV | met |
-| power | power power_mw (worst of three common modes) | 0.509 mW | 0.585 mW (tt) | - | 0.6 mW | met |
-| model_agree, logic_bench, flow_* | - | - | not built | - | - | pending (issue 7) |
-| logic_reset | logic reset_unknowns | - | 0 | - | 0 | met |
+| noise | noise vn_mv_rms (an estimate from .noise) | - | 0.283 mV (ff) | - | 0.8 mV | met |
+| power | power power_mw (worst of three common modes) | 0.509 mW (c5c3e35) | 0.591 mW (tt) | - | 0.6 mW | met |
+| model_agree | model tdec_err_pct (model against the core, 0.1 to 10 mV) | - | core 3.77 % tt, 4.89 % ss, 4.63 % ff | (the row compares the two) | 20 % | met |
+| logic_bench, logic_reset | logic failures (1,745 checks), reset_unknowns | - | 0, 0 | - | 0 | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | flow (ars_cal, stock flow, slow and fast, 5 % derate) | - | 0; 0.251 ns; 0.076 ns | - | 0; >= 0; >= 0 | met |
 | decide_ss_1v32 (own) | decide wrong_decisions | - | 0 (ss 1.32 V) | - | 0 | met |
-| decide_isi (own, R3) | decide isi_pct | - | 2.416 % (ss) | - | 2 % | missed, pending |
-| decide_pair_margin (own, R6) | decide pair_margin_v | - | 38.6 mV (ff) | - | 30 mV | met |
-| offset_held_temp (own, case 1) | offset_trim residual_held_mv | - | 12.44 mV (tt sample 7) | - | 2 mV | missed, pending |
-| powerup_decide / _code (own, F3) | powerup | - | 6 wrong, 28 steps (ss) | - | 0, 1 | missed, pending |
+| decide_isi (own, R3) | decide isi_pct | - | 2.747 % (ss) | - | 2 % | missed, pending |
+| decide_pair_margin (own, R6) | decide pair_margin_v | - | 34.1 mV (ff) | - | 30 mV | met |
+| offset_held_temp (own, case 1) | offset_trim residual_held_mv | - | 11.94 mV (ss sample 2) | - | 2 mV | missed, pending |
+| powerup_decide / _code (own, F3) | powerup | - | 6 wrong, 17 steps (ss) | - | 0, 1 | missed, pending |
 | stress_pplus_nwell / _nplus_sub (own, F2) | stress | - | 0.255 / 0.304 V | - | 0.3 / 0.4 V | met |
 | booster_swing_peak / _settled (own, R1), and under mismatch | blk_booster | - | 1.378 / 1.357 V; mismatch 1.377 / 1.357 V | - | <= 1.40 / >= 1.30 V | met |
-| stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0 | | - | 0; 1.380 V; 0.401 mV; 0.436 mW | - | | met |
-| stretch: tcq_1v0, offset_trimmed_1v0, startup_1v0 | | - | 1.772 ns; 8.06 mV; 20 | - | 1.5 ns; 2 mV; 4 | missed |
+| model_prbs, model_yield_worst (own) | model prbs_errors, residual_worst_mv | - | - | 0; 1.75 mV (ff) | 0; 2 mV | met |
+| stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0, model_agree_1v0 | | - | 0; 1.380 V; 0.420 mV; 0.440 mW; 12.9 % | | | met |
+| stretch: tcq_1v0, offset_trimmed_1v0, startup_1v0, offset_cm_shift | | - | 1.715 ns; 2.06 mV; 20; 5.63 mV | - | 1.5 ns; 2 mV; 4; 3 mV | missed |
 
-The drawn leaves (`signoff run signoff/ars_core.toml`, kind analog, on the tree of 318d2f1 outside
-CI; the CI run of the final commit runs it again): DRC 0 and an LVS match on all four leaves, extraction, the project's rule check (LU.b, wide-metal spacing: 0 violations), one
-row on each leaf alone on its extracted netlist, and the layout fault. The latch's row misses:
-blk_latch tdec_1mv_ps 1363 ps at ss against 1200 ps (schematic 980 ps), so the whole-macro rows do
-not take the drawn latch yet. Areas (um2, each leaf's bounding box in the GDS of e22bf2c, read with
-klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444, ars_preamp 3503, ars_latch 3380.
+The drawn leaves (`signoff run signoff/ars_core.toml`, kind analog, in the same CI run): DRC 0 and
+an LVS match on all four leaves, extraction, the project's rule check (LU.b, wide-metal spacing: 0
+violations), one row on each leaf alone on its extracted netlist, and the layout fault. The
+latch's row misses: blk_latch tdec_1mv_ps 1363 ps at ss against 1200 ps (schematic 980 ps), so the
+whole-macro rows do not take the drawn latch yet. Areas (um2, each leaf's bounding box in the GDS
+of e22bf2c, read with klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444,
+ars_preamp 3503, ars_latch 3380. The flow's ars_cal: 136 cells, 2072 um2.
 
-CPU time of the CI run: 243.2 core-minutes (e22bf2c) and 236.1 (66b2449), over the 150 of the
-plan (F9, pending ci_time). The
-crossing corners (outside CI, `make crossings`) are tabled in `doc/crossings.md`; every review
-case with its fix, test and latest figure is in `doc/design_review.rst`, every design failure in
-`doc/failures.md`. Rows not met stand in `signoff/pending` with their best figure and reason.
+CPU time of the CI run: 150.0 core-minutes (f89c5e8, 8 cores, 25 minutes), against 204.0 before
+this issue's second part (31286b1). The crossing corners (outside CI, `make crossings`) are tabled
+in `doc/crossings.md`; the datasheet is `doc/datasheet.md`; every review case with its fix, test
+and latest figure is in `doc/design_review.rst`, every design failure in `doc/failures.md`. Rows
+not met stand in `signoff/pending` with their best figure and reason.
 
 ## Set up and run the main job
 
 The machine image carries the tools: ngspice 45 (with d_cosim for Icarus), Icarus Verilog, xschem,
-Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the project's
-sign-off command, which the project needs and does not contain (`signoff help`). Then:
+Yosys, Magic, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**,
+the project's sign-off command, which the project needs and does not contain (`signoff help`).
+Then:
 
     make && make decide
 
@@ -102,14 +107,21 @@ line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means all that failed is on
   `cells/gen/` the device tables that type out ars_booster and ars_clkgen.
 - `layout/`: one Magic Tcl script a drawn leaf (ars_booster, ars_shiftpair, ars_preamp, ars_latch),
   placing the kit's device generators with straight wires; `make` writes their GDS to build/.
-- `rtl/ars_cal.sv`: the calibration logic.
+- `rtl/ars_cal.sv`: the calibration logic; `flow/` its OpenROAD flow (config, SDC, `run_flow.sh`,
+  the report reader `flow_figures.py`; `make flow`, and bench flow in CI).
+- `model/`: `ars_model.sv`, the timed real-number model, and its Icarus benches (decision time
+  against overdrive, the 10,000-decision PRBS record, the 1,000-draw yield record), which
+  `scripts/model_bench.py` (bench model) runs with parameters from block benches.
 - `benches/`: ngspice decks (decide, tcq, stress, noise, power, powerup, blk_*), the offset_trim
   command's deck, and the bench-only logic run in d_cosim; `benches/gen/` types out node lists.
-- `scripts/`: the project's own measurements (stress_scan, offset_trim, powerup, rule_check),
+- `scripts/`: the project's own measurements (stress_scan, offset_trim, powerup, rule_check,
+  model_bench) and the datasheet's plots (plots.py, `make plots` in a venv with matplotlib),
   tested in `tests/` (their inputs in `tests/cases/`, the planted faults in `tests/faults/`).
+- Longer runs outside CI: `make crossings` (doc/crossings.md), `make offset-full CORNER=tt`
+  (offset_trim with the DAC range and step, the live residual and the held-residual split).
 - `signoff/`: `ars.toml` (kind models, the whole macro), `ars_core.toml` (kind analog, the drawn
   leaves), the locked `ars.limits.toml` (copied unchanged), `crossings/` (corners outside CI),
   `pending`.
-- `doc/`: `design_review.rst` (every review case with its fix, test and latest figure),
+- `doc/`: `datasheet.md` (the reference manual), `design_review.rst` (every review case with its fix, test and latest figure),
   `failures.md` (each design failure: cause, fix, attempts), `crossings.md` (the crossing
   corners), layout pictures.

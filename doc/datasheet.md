@@ -141,6 +141,12 @@ R4).
 | load series resistors | rhigh 4 / 1.5, about 0.55 kOhm | -2300 ppm/K and an ss-high, ff-low spread offset the nMOS part: output common mode 0.2 V +/- 0.02 V over tt, ss, ff |
 | band-limit capacitors | cap_cmim 8 x 8, about 97 fF | output pole near 0.5 GHz cuts the noise integrated to 10 GHz (R9), still about 6 tau in the track |
 
+An nMOS (2 / 0.13) in ars_top joins VOP and VON during PRE, after each decision until the next
+track. Without it the latch's decision, kicked back onto VOP and VON, stayed partly on the
+preamp's output into the next decision: the thresholds after a 0 and after a 1 were 1.63 mV apart
+at the pins at tt, and 0.81 mV with it, what is left being the plates' ISI (model_core in scratch
+copies of its run, tt, outside CI; doc/failures.md). It sits outside the drawn core for now.
+
 ### Latch (ars_latch)
 
 A StrongARM latch with a pMOS input pair, since the preamplifier's outputs sit near 0.2 V. LCLK
@@ -232,8 +238,8 @@ gates, and an inv_1 output was kicked past its rail (1.47 V) in the stress bench
 | pMOS halves | 10 / 0.13 (2) each, well on INP and on INN | at most 300 Ohm at mid common mode, ss -40 C, Vsg 0.84 V (R7) |
 | nMOS | 4 / 0.13 | helps at 0.6 V and high VDD only; small for the off-state load |
 
-The measured short: cal_r_ohm 171 to 178 Ohm (offset_trim, tt, 1.08 V, ten samples, the lead's run
-of 2026-12-25).
+The measured short: cal_r_ohm 171 to 178 Ohm (offset_trim, tt, 1.08 V, ten samples, a signoff sim
+of the tree of f89c5e8 before its commit).
 
 ### Calibration logic (ars_cal)
 
@@ -346,28 +352,26 @@ high from the next rise, done 13 rises later).
 
 **Power-up at ss is not met yet.** The rows powerup_decide (no wrong decision after a calibration
 that follows the supply ramp) and powerup_code (the code within one step of the code from a settled
-start) are missed at ss. In the CI run of e22bf2c the ramped run at ss made 6 wrong decisions and
-found code 60 against 31 from a settled start; tt and ff were met. The cause (signoff/pending):
-the trim DAC's current appears about 50 ns after the supply ramp starts, after the search's first
-trial at 48.5 ns; the replica tail node CR, with the replica pair's n-wells on it, charges from
-3.2 uA. A 4:1 and an 8:1 start current did not help (the slow node is upstream). The fix is still
-to be chosen: a start-up path on CR, or a counted hold-off of start inside ars_cal. At tt the
-powerup bench gave 0 wrong decisions and code 31 against 31 (powerup, tt, the lead's run of
-2026-12-25 with the two-cycle ars_cal). A later start, or a second start pulse once the bias has
-settled, would give the search a settled DAC; no bench of the project has run that yet, so this
-datasheet quotes no safe delay.
+start) are missed at ss. In the CI run of f89c5e8 the ramped run at ss made 6 wrong decisions and
+found code 48 against 31 from a settled start (17 steps); tt and ff were met (0 wrong, code 31
+against 31). The cause (signoff/pending): the trim DAC's current appears about 50 ns after the
+supply ramp starts, after the search's first trial at 48.5 ns; the replica tail node CR, with the
+replica pair's n-wells on it, charges from 3.2 uA. A 4:1 and an 8:1 start current did not help (the
+slow node is upstream). The fix is still to be chosen: a start-up path on CR, or a counted hold-off
+of start inside ars_cal. A later start, or a second start pulse once the bias has settled, would
+give the search a settled DAC; no bench of the project has run that yet, so this datasheet quotes
+no safe delay.
 
 ## Temperature and re-trim
 
 **Re-trim at the operating temperature; a code found at one end of -40 to 105 C does not hold
 2 mV at the other.** The row offset_held_temp takes the code found at the corner's temperature and
-holds it at the other end. It is missed: worst 8.06 mV (tt, 1.08 V, sample 7, trimmed at 27 C and
-held at 105 C; six of ten samples over 2 mV) in the lead's run of offset_trim of 2026-12-25 (the
-two-cycle ars_cal; booster, shifter pair and preamp extracted, as in CI; R1 of the DAC 7.5 um). In
-the same run the trim itself left 0.06 to 1.81 mV on the ten samples at 27 C. The CI run of e22bf2c
-gave 12.44 mV at tt and 9.94 mV at ss (signoff/pending). Where the code is far from mid scale, the
-DAC's correction grew 1.5 to 1.8 times from 27 C to 105 C there (its replica pair's spread against
-a 5 mV dV).
+holds it at the other end. It is missed: worst 11.94 mV (ss, 1.08 V, sample 2, trimmed at -40 C
+and held at 105 C) and 6.06 mV at tt (sample 7, 27 C to 105 C), 13 of 20 samples over 2 mV, in the
+CI run of f89c5e8, while the trim itself left at most 1.56 mV on the same 20 samples. Where the code
+is far from mid scale, the DAC's correction grows with temperature (its replica pair's spread
+against its dV); `make offset-full` prints the split per sample (untrimmed offset and the DAC's
+correction at both ends), outside CI.
 
 The project has not measured a temperature change that a held code survives, so none is quoted as
 safe. A lane runs the search (a new start pulse, 13 cycles of idle line) after power-up and again
@@ -416,31 +420,33 @@ was. Unknown cal or trim gives an unknown OUT.
 Parameters, each from a block simulation at the same corner in the same CI run
 (`scripts/model_bench.py`):
 
-| parameter | meaning | source | lead's model run of 2026-12-25, tt (DAC R1 7.5 um) |
+| parameter | meaning | source | CI run of f89c5e8, tt |
 |---|---|---|---|
 | a | level-shift gain, differential | `benches/model_shift.sp`: a_track, gate over pin differential 0.2 ns before TRK falls, 200 MS/s (ars_shiftpair) | 0.5418 |
-| A | preamp gain | `benches/model_preamp.sp`: gain_a at code 32 (ars_preamp with ars_bias and ars_trimdac) | 3.483 |
+| A | preamp gain | `benches/model_preamp.sp`: gain_a at code 32 (ars_preamp with ars_bias and ars_trimdac) | 3.493 |
 | vos | offset at the preamp input | model_preamp: vos_g_mv, the gate differential that nulls VOP - VON at code 32 | -0.158 mV |
-| step | one code at the pins | model_preamp: step_g_mv / a | 0.599 mV |
-| tau, t0 | regeneration time constant, fixed delay | `benches/model_latch.sp`: tdec at 0.1 to 10 mV into the latch, least-squares fit of t0 + tau ln(vsat / V) | 40.3 ps, 389 ps |
+| step | one code at the pins | model_preamp: step_g_mv / a | 0.779 mV |
+| tau, t0 | regeneration time constant, fixed delay | `benches/model_latch.sp`: tdec at 0.1 to 10 mV into the latch, least-squares fit of t0 + tau ln(vsat / V), over its decisions of the right sign | 40.3 ps, 389 ps |
 | vsat | latch input that t0 refers to | fixed | 0.1 V |
 | vn | input-referred noise at the pins | `benches/noise.sp`: vn_mv_rms, an estimate from .noise | 0.242 mV |
 | sigma (yield record) | untrimmed offset at the pins | offset_trim untrimmed_mv of the CI run of 31286b1: rms of the samples | 6.32 mV tt, 4.06 mV ss (ff takes tt's) |
 
 The model is compared with the core on one figure, decision time against overdrive at 0.1, 0.3,
 1, 3 and 10 mV (`benches/model_core.sp`: the whole macro as transistors, drawn leaves extracted,
-LCLK fall to VALID, each overdrive above the core's own threshold after a decision of the other
-sign). The core is never used to fit. tdec_err_pct, the worst |model - core| / core over the five,
-is the row model_agree (at most 20 %). In the lead's run of 2026-12-25 it was 4.06 % at tt and
-4.05 % at tt, 1.0 V (latch schematic, booster, shifter pair and preamp extracted).
+LCLK fall to VALID, each overdrive above the core's own threshold of a 0 -> 1 decision, each
+after a 0: the comparator remembers its last decision, design review). The core is never used to fit. tdec_err_pct, the worst |model - core| / core over the five,
+is the row model_agree (at most 20 %). In the CI run of f89c5e8 it was 3.77 % at tt, 4.89 % at ss
+and 4.63 % at ff, and 3.45 to 12.9 % at 1.0 V (latch schematic, booster, shifter pair and preamp
+extracted); doc/plot_tdec.png shows the curves.
 
 The model carries two long records with ars_cal in the loop and noise on:
 `model/ars_prbs_tb.sv` (10,000 PRBS7 decisions at +/-5 mV, a third at each common mode: row
 model_prbs) and `model/ars_yield_tb.sv` (1,000 draws of the untrimmed offset, each calibrated; the
-residual at the pins |draw - step (code - 32)|: row model_yield_worst). In the lead's run of
-2026-12-25 at tt: 0 PRBS errors; 99.8 % of draws within 2 mV, worst 6.76 mV. The worst is a draw
-of 25.3 mV, beyond the DAC's range, left at code 63 (the draw list of a rerun of ars_yield_tb with
-+list and the same parameters, outside CI). The same model and its logic bench
+residual at the pins |draw - step (code - 32)|: row model_yield_worst). In the CI run of
+f89c5e8: 0 PRBS errors at tt, ss and ff; 100 % of draws within 2 mV at each, worst 1.45 mV at tt,
+1.12 mV at ss, 1.75 mV at ff (doc/plot_offset_hist.png). With the DAC's R1 at 7.5 um (range
++/-19.2 mV at tt) the tt record had left a 25.3 mV draw at code 63, 6.76 mV off: the reason for
+R1 at 12 um. The same model and its logic bench
 (`benches/ars_cal_model_tb.sv`) judge ars_cal (row logic_bench).
 
 ## Layout
@@ -472,59 +478,61 @@ schematic. With the drawn latch, tcq read 1.768 / 1.738 ns at ss -40 / 105 C aga
 
 ## Results
 
-Filled from the final CI run (`.ci/run`: `signoff run` on each configuration in signoff/). Columns:
-the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`, outside CI);
+From `.ci/run` of commit f89c5e8 (a fresh clone, empty HOME: `signoff run` on each
+configuration in signoff/; the later commits change records and the power bench's step ceiling
+only). Columns: the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`,
+outside CI, where run);
 extracted, as CI runs the whole macro (booster, shifter pair and preamp extracted, the rest
 schematic); the model's figure where the row has one; the run that printed them.
 
 | row (figure) | limit | schematic | extracted | model | run |
 |---|---|---|---|---|---|
-| decide_tt: decide.wrong_decisions, tt | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| decide: decide.wrong_decisions, every corner | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| offset_trimmed: offset_trim.residual_mv, tt and ss, 1.08 V, 10 samples | at most 2 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| offset_sigma_untrimmed: offset_trim.untrimmed_mv, sigma | reported | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| stress: stress.max_terminal_v | at most 1.45 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| startup: stress.startup_cycles | at most 4 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| noise: noise.vn_mv_rms (an estimate from .noise) | at most 0.8 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| power: power.power_mw, tt | at most 0.6 mW | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| model_agree: model.tdec_err_pct | at most 20 % | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| logic_bench: logic.failures | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| logic_reset: logic.reset_unknowns | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| flow_violations: flow.violations | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| flow_setup_slack: flow.setup_slack_ns | at least 0 ns | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| flow_hold_slack: flow.hold_slack_ns | at least 0 ns | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| offset_cm_shift (stretch): offset_trim.cm_shift_mv | at most 3 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| decide_1v0 (stretch): decide.wrong_decisions, 1.0 V | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| tcq_1v0 (stretch): tcq.tcq_ns, ss, 1.0 V | at most 1.5 ns | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| offset_trimmed_1v0 (stretch): offset_trim.residual_mv, 1.0 V | at most 2 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| stress_1v0 (stretch): stress.max_terminal_v, 1.0 V | at most 1.45 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| startup_1v0 (stretch): stress.startup_cycles, 1.0 V | at most 4 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| noise_1v0 (stretch): noise.vn_mv_rms, 1.0 V | at most 0.8 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| power_1v0 (stretch): power.power_mw, tt, 1.0 V | at most 0.6 mW | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| model_agree_1v0 (stretch): model.tdec_err_pct, 1.0 V | at most 20 % | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| decide_ss_1v32 (own): decide.wrong_decisions, ss, 1.32 V | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| decide_isi (own): decide.isi_pct, ss | at most 2 % | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| decide_pair_margin (own): decide.pair_margin_v, ff | at least 30 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| offset_held_temp (own): offset_trim.residual_held_mv | at most 2 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| powerup_decide (own): powerup.powerup_wrong | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| powerup_code (own): powerup.code_steps | at most 1 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| model_prbs (own): model.prbs_errors | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| model_yield_worst (own): model.residual_worst_mv | at most 2 mV | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_swing_settled (own): blk_booster.swing_end_min_v | at least 1.30 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_swing_peak_mismatch (own): blk_booster.swing_max_v, 8 samples | at most 1.40 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_swing_settled_mismatch (own): blk_booster.swing_end_min_v, 8 samples | at least 1.30 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| shiftpair_isi (drawn leaf): blk_shift.isi_pct | at most 2 % | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| shiftpair_a_dm (drawn leaf, stretch): blk_shift.a_dm_min | at least 0.75 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| preamp_gain (drawn leaf): blk_preamp.gain_a | at least 3.2 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_swing_drawn (drawn leaf): blk_booster.swing_end_min_v | at least 1.30 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| booster_peak_drawn (drawn leaf): blk_booster.swing_max_v | at most 1.40 V | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| latch_tdec_drawn (drawn leaf): blk_latch.tdec_1mv_ps | at most 1200 ps | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| layout_lub (drawn leaves): rules.lub_violations | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
-| layout_wide_metal (drawn leaves): rules.wide_metal_violations | 0 | TBD (CI run) | TBD (CI run) | TBD (CI run) | TBD (CI run) |
+| decide_tt: decide.wrong_decisions, tt | 0 | - | 0 (tt) | - | CI f89c5e8 |
+| decide: decide.wrong_decisions, every corner | 0 | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs) | CI f89c5e8 |
+| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | 1.243 / 1.256 ns (c5c3e35, before this issue's changes) | 1.252 / 1.296 ns (-40 / 105 C; the latch schematic); 1.768 / 1.738 ns with the drawn latch (e22bf2c, outside CI) | - | CI f89c5e8 |
+| offset_trimmed: offset_trim.residual_mv, tt and ss, 1.08 V, 10 samples | at most 2 mV | - | 1.56 mV (tt sample 7); ss 1.19 mV | 1.75 mV worst of 1,000 draws (ff; model_yield_worst) | CI f89c5e8 |
+| offset_sigma_untrimmed: offset_trim.untrimmed_mv, sigma | reported | - | 5.46 mV tt, 6.15 mV ss | - | CI f89c5e8 |
+| stress: stress.max_terminal_v | at most 1.45 V | - | 1.4517 V (ff -40 C, the bench's pin-load buffers): missed | - | CI f89c5e8 |
+| startup: stress.startup_cycles | at most 4 | - | 2 (ss -40 C) | - | CI f89c5e8 |
+| noise: noise.vn_mv_rms (an estimate from .noise) | at most 0.8 mV | - | 0.283 mV (ff) | - | CI f89c5e8 |
+| power: power.power_mw, tt | at most 0.6 mW | 0.509 mW (c5c3e35) | 0.591 mW (tt; the power bench at 5 ps steps) | - | CI f89c5e8 |
+| model_agree: model.tdec_err_pct | at most 20 % | - | core against model: 3.77 % tt, 4.89 % ss, 4.63 % ff | (compared) | CI f89c5e8 |
+| logic_bench: logic.failures | 0 | - | - | 0 of 1,745 checks | CI f89c5e8 |
+| logic_reset: logic.reset_unknowns | 0 | - | - | 0 (RTL) | CI f89c5e8 |
+| flow_violations: flow.violations | 0 | - | 0 (routed ars_cal) | - | CI f89c5e8 |
+| flow_setup_slack: flow.setup_slack_ns | at least 0 ns | - | 0.251 ns | - | CI f89c5e8 |
+| flow_hold_slack: flow.hold_slack_ns | at least 0 ns | - | 0.076 ns | - | CI f89c5e8 |
+| offset_cm_shift (stretch): offset_trim.cm_shift_mv | at most 3 mV | - | 5.63 mV (ss sample 2): missed | - | CI f89c5e8 |
+| decide_1v0 (stretch): decide.wrong_decisions, 1.0 V | 0 | - | 0 | - | CI f89c5e8 |
+| tcq_1v0 (stretch): tcq.tcq_ns, ss, 1.0 V | at most 1.5 ns | - | 1.715 ns (ss -40 C): missed | - | CI f89c5e8 |
+| offset_trimmed_1v0 (stretch): offset_trim.residual_mv, 1.0 V | at most 2 mV | - | 2.06 mV (ss sample 9): missed | - | CI f89c5e8 |
+| stress_1v0 (stretch): stress.max_terminal_v, 1.0 V | at most 1.45 V | - | 1.380 V | - | CI f89c5e8 |
+| startup_1v0 (stretch): stress.startup_cycles, 1.0 V | at most 4 | - | 20 (ss, ff 105 C): missed | - | CI f89c5e8 |
+| noise_1v0 (stretch): noise.vn_mv_rms, 1.0 V | at most 0.8 mV | - | 0.420 mV (ff) | - | CI f89c5e8 |
+| power_1v0 (stretch): power.power_mw, tt, 1.0 V | at most 0.6 mW | - | 0.440 mW | - | CI f89c5e8 |
+| model_agree_1v0 (stretch): model.tdec_err_pct, 1.0 V | at most 20 % | - | 12.9 % (ss) | (compared) | CI f89c5e8 |
+| decide_ss_1v32 (own): decide.wrong_decisions, ss, 1.32 V | 0 | - | 0 | - | CI f89c5e8 |
+| decide_isi (own): decide.isi_pct, ss | at most 2 % | - | 2.747 % (ss): missed | - | CI f89c5e8 |
+| decide_pair_margin (own): decide.pair_margin_v, ff | at least 30 mV | - | 34.1 mV (ff) | - | CI f89c5e8 |
+| offset_held_temp (own): offset_trim.residual_held_mv | at most 2 mV | - | 11.94 mV (ss sample 2; 13 of 20 over 2 mV): missed | - | CI f89c5e8 |
+| powerup_decide (own): powerup.powerup_wrong | 0 | - | 6 (ss): missed; tt, ff 0 | - | CI f89c5e8 |
+| powerup_code (own): powerup.code_steps | at most 1 | - | 17 steps (ss, code 48 against 31): missed; tt, ff 0 | - | CI f89c5e8 |
+| stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | - | 0.255 V (ff -40 C) | - | CI f89c5e8 |
+| stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | - | 0.304 V (ss -40 C) | - | CI f89c5e8 |
+| model_prbs (own): model.prbs_errors | 0 | - | - | 0 (tt, ss, ff) | CI f89c5e8 |
+| model_yield_worst (own): model.residual_worst_mv | at most 2 mV | - | - | 1.75 mV (ff); 100 % within 2 mV at tt, ss, ff | CI f89c5e8 |
+| booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | - | 1.378 V (tt -40 C) | - | CI f89c5e8 |
+| booster_swing_settled (own): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss 105 C) | - | CI f89c5e8 |
+| booster_swing_peak_mismatch (own): blk_booster.swing_max_v, 8 samples | at most 1.40 V | - | 1.377 V (tt sample 3) | - | CI f89c5e8 |
+| booster_swing_settled_mismatch (own): blk_booster.swing_end_min_v, 8 samples | at least 1.30 V | - | 1.357 V (ss sample 7) | - | CI f89c5e8 |
+| shiftpair_isi (drawn leaf): blk_shift.isi_pct | at most 2 % | - | 1.41 % (ss) | - | CI f89c5e8 (ars_core) |
+| shiftpair_a_dm (drawn leaf, stretch): blk_shift.a_dm_min | at least 0.75 | - | 0.512 (ff): missed (stretch) | - | CI f89c5e8 (ars_core) |
+| preamp_gain (drawn leaf): blk_preamp.gain_a | at least 3.2 | - | 3.49 (tt) | - | CI f89c5e8 (ars_core) |
+| booster_swing_drawn (drawn leaf): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss) | - | CI f89c5e8 (ars_core) |
+| booster_peak_drawn (drawn leaf): blk_booster.swing_max_v | at most 1.40 V | - | 1.377 V (tt) | - | CI f89c5e8 (ars_core) |
+| latch_tdec_drawn (drawn leaf): blk_latch.tdec_1mv_ps | at most 1200 ps | 980 ps (ss) | 1363 ps (ss): missed | - | CI f89c5e8 (ars_core) |
+| layout_lub (drawn leaves): rules.lub_violations | 0 | - | 0 | - | CI f89c5e8 (ars_core) |
+| layout_wide_metal (drawn leaves): rules.wide_metal_violations | 0 | - | 0 | - | CI f89c5e8 (ars_core) |
 
 ## Plots
 
@@ -535,7 +543,7 @@ plots`); each names its source in its title.
   model (model/<corner>/command.log).
 - `doc/plot_offset_hist.png`: the post-trim residual of the model's 1,000 yield draws at tt
   (model/tt/yield_draws.txt).
-- `doc/plot_booster.png`: VDD - TRKB_BST and TRK over the last three cycles of blk_booster at tt,
+- `doc/plot_booster.png`: VDD - TRKB_BST and TRK over the last three cycles of blk_booster at tt (mismatch sample 1),
   27 C (blk_booster/tt_sample_1/blk_booster.raw).
 
 ## Documents

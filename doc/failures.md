@@ -333,6 +333,12 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   20 ps ceiling: power_mw 0.58415 against 0.58477 mW (tt), in half the time. KLU in place of
   ngspice's sparse solver: 8 % faster and a pass-0 result 0.25 mV apart (the same size as the
   search's resolution and the spread between step ceilings): not taken.
+  With these and the held run reading pass 0 alone (its pass 3, the untrimmed offset at the other
+  end, moves to `make offset-full` too), and the model (six runs) and flow benches added, the CI
+  run of f89c5e8 took 150.0 core-minutes (8 cores, 25 minutes; wall time of the runs summed:
+  offset_trim 76, stress 15, decide 12, model 10, powerup 7, tcq 7, power 6.5, blk_booster 2.6,
+  flow 1.3; the faults about 3), the power bench still at 5 ps there: not under 150. The power
+  bench at 20 ps then.
 
 ## Trim DAC and power-up (F3, F4)
 
