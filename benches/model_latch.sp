@@ -17,9 +17,9 @@ RP vp vop 2k
 RN vn von 2k
 VSS vss 0 0
 X1 vdd vss lclk vop von outi outbi validi ars_latch
-XBO out outi vdd 0 sg13g2_buf_2
-XBB outb outbi vdd 0 sg13g2_buf_2
-XBV valid validi vdd 0 sg13g2_buf_2
+XBO out outi vdd 0 sg13g2_buf_1
+XBB outb outbi vdd 0 sg13g2_buf_1
+XBV valid validi vdd 0 sg13g2_buf_1
 XLO lo out vdd 0 sg13g2_buf_1
 XLB lb outb vdd 0 sg13g2_buf_1
 XLV lv valid vdd 0 sg13g2_buf_1

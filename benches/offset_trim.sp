@@ -73,6 +73,10 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d wide_d c9_d c8_d c7_d c6_d c5_d
 * reltol 1e-3 and a 50 ps print step (the step limit): the short run at tt 1.0 V found the same
 * trim code and pass 0 as with reltol 1e-4 and 5 ps, in 0.47 of the time (doc/failures.md, CI time)
 option reltol=1e-3
+* trapezoidal integration here (signoff's header sets gear): passes 0 to 3, the code and the held
+* pass 0 read the same as with gear in tt sample 7 and ss samples 2 and 9 but one 0.25 mV apart
+* (the search's own scatter), in 0.75 of the time (doc/failures.md, CI time)
+option method=trap
 if heldc eq 1
   if fullc eq 1
     tran 50p 130n

@@ -43,8 +43,10 @@ ADAC [cal_d t5_d t4_d t3_d t2_d t1_d t0_d done_d dbit_d] [cal_a t5_a t4_a t3_a t
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .save v(clk) v(vdiff) v(out) v(valid) v(done_a) v(t5_a) v(t4_a) v(t3_a) v(t2_a) v(t1_a) v(t0_a)
 .control
-* reltol 1e-3, 50 ps step limit, as in offset_trim
+* reltol 1e-3, 50 ps step limit and trapezoidal integration, as in offset_trim: the ramped run at
+* ss read the same code (48) and wrong decisions (6) as with gear, in 0.75 of the time (CI time)
 option reltol=1e-3
+option method=trap
 tran 50p 196n
 meas tran c5 find v(t5_a) at=105n
 meas tran c4 find v(t4_a) at=105n

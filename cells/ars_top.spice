@@ -24,10 +24,12 @@ xcore VDD VSS VSHIFT VR INP INN PB TRK TRKB_BST LCLK PRE PREB VOP VON OUTI OUTBI
 * after a 1, model_core); with it 0.81 mV, what is left being the plates' ISI (doc/failures.md).
 * Outside the drawn core for now: the preamp's leaf is drawn without it.
 xeq   VOP PRE VON VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* outputs leave through stdcell buffers, so the latch never sees the pin load
-xbo   OUT OUTI VDD VSS sg13g2_buf_2
-xbob  OUTB OUTBI VDD VSS sg13g2_buf_2
-xbv   VALID VALIDI VDD VSS sg13g2_buf_2
+* outputs leave through stdcell buffers, so the latch never sees the pin load; x1, not x2: the
+* x2's faster edges kicked the next stdcell's own output to 1.4517 V at ff -40 C (stress, its
+* nMOS d-s), 1.4455 V behind an x1 (a copy of the stress run; doc/failures.md)
+xbo   OUT OUTI VDD VSS sg13g2_buf_1
+xbob  OUTB OUTBI VDD VSS sg13g2_buf_1
+xbv   VALID VALIDI VDD VSS sg13g2_buf_1
 * wire-load estimates (schematic only)
 cw_pb  PB VSS 10f
 cw_vr  VR VSS 10f

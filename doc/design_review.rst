@@ -132,9 +132,13 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - medium
      - as case 1; the split per sample (untrimmed offset and DAC correction at both ends) is
        printed by ``make offset-full``, outside CI; the trial fix of f89c5e8 finds the code right and
-       leaves the drift
+       leaves the drift, which the DAC's correction makes: at tt, 27 C to 105 C, the untrimmed
+       offset moves by 0 to 3 mV while the correction grows 1.1 to 1.4 times (sample 7: -14.3 to
+       -18.3 mV); the unit made from PB, which holds its correction at the preamp's output, is the
+       next step
      - offset_trim residual_held_mv; untrimmed_other_mv, dac_corr_mv, dac_corr_other_mv
-     - as case 1
+     - as case 1; split: ``make offset-full CORNER=tt`` on the tree of 51be0d7 (DAC range 27 to
+       43 mV and step 0.86 to 1.37 mV at the pins by sample; residual_live_mv at most 0.94 mV)
    * - F6
      - R3 and R6 open at the corners
      - medium

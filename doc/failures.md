@@ -187,6 +187,13 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
 - **Stress 1.467 V at ff on the CALB inverter** (sg13g2_inv_1 driving the calibration switch's
   wide gates, which the input steps couple into). Fix: CAL through sg13g2_buf_4, CALB through
   sg13g2_inv_4.
+- **Stress 1.4517 V at ff -40 C in the stdcell after OUTB** (stress, CI of f89c5e8: the bench's
+  sg13g2_buf_1 load on the pin, its output nMOS d-s). The macro's x2 pin driver's edges reach the
+  next stdcell's input stage, whose fast internal edge kicks its own lightly loaded output 131 mV
+  above VDD (the pin itself 1.404 V). Fix (ars_top, first attempt on this row): the pin drivers
+  x1 (OUT, OUTB, VALID): 1.4455 V in a copy of the same run (the worst is then the same device;
+  the macro's own devices 1.4281 V, the latch's keepers d-g), and with 5 fF on each load's output
+  instead (a bench change, only to find the cause, not kept) 1.4268 V.
 - **Operating point failed at ss -40 C** ("timestep too small" in the transient's operating
   point: floating plates and the SR latch). Ramping the supplies from 0 V instead let the trim
   DAC's bias start far from its point: its unit sources' gates (about 4 pF) are charged by about
@@ -338,7 +345,12 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   run of f89c5e8 took 150.0 core-minutes (8 cores, 25 minutes; wall time of the runs summed:
   offset_trim 76, stress 15, decide 12, model 10, powerup 7, tcq 7, power 6.5, blk_booster 2.6,
   flow 1.3; the faults about 3), the power bench still at 5 ps there: not under 150. The power
-  bench at 20 ps then.
+  bench at 20 ps then; the CI run of 51be0d7 took 153.1 core-minutes with seven other ngspice
+  runs on the machine beside it (CPU time grows with the load). offset_trim then with
+  trapezoidal integration (the header's gear elsewhere): tt sample 7 and ss samples 2 and 9 read
+  the same passes, codes and held residuals but one pass 0 0.25 mV apart, in 0.75 of the time (a
+  copy of 51be0d7's runs); powerup too (the ramped run at ss: the same code 48 and 6 wrong). decide
+  not (isi_pct read 2.713 against 2.747 % at ss with trap).
 
 ## Trim DAC and power-up (F3, F4)
 
