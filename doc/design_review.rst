@@ -6,7 +6,7 @@ review's cases 1 to 3 (section "Second review"), the findings F1 to F9 of its se
 the first cut", and what the runs found beside them. Severity: **high** can give a wrong decision
 or break a row of the specification; **medium** eats a margin or a budget of the plan; **low**
 costs a figure nothing gates. A figure names its bench, corner and the run that made it:
-*CI* is ``signoff run signoff/ars.toml`` of commit f89c5e8 (``.ci/run`` in a fresh clone; the later commits change records and the power bench's step only),
+*CI* is ``signoff run signoff/ars.toml`` of commit 2db7ffb (``.ci/run`` in a fresh clone; later commits change records only),
 *block* a ``signoff sim`` of a block bench outside CI, and doc/crossings.md holds the crossing
 corners. doc/failures.md has each failure's cause and the attempts.
 
@@ -60,7 +60,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - S0 0.455 VDD (RTOP 24u); the preamp's current at 0.8 with its load L 1.3u lowers the
        output CM
      - decide pair_margin_v (row decide_pair_margin)
-     - 34.1 mV at ff 105 C (CI); negative at ff 1.08 V and 1.0 V (crossings): open, signoff/pending (crossings)
+     - 35.3 mV at ff 105 C (CI); negative at ff 1.08 V and 1.0 V (crossings): open, signoff/pending (crossings)
    * - R7
      - calibration short off at low common mode; a live line leaks through
      - low
@@ -72,7 +72,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - new clock path and latch (F1); OA-OB and XA-XB equalised in reset
      - tcq tcq_ns (row tcq); blk_latch
-     - tcq 1.252 / 1.296 ns at ss -40 / 105 C (CI, the latch as schematic); 1.768 / 1.738 ns with the drawn latch (outside CI, e22bf2c): missed, signoff/pending
+     - tcq 1.245 / 1.292 ns at ss -40 / 105 C (CI, the latch as schematic); 1.768 / 1.738 ns with the drawn latch (outside CI, e22bf2c): missed, signoff/pending
    * - R9
      - noise recipe integrates past the preamp's bandwidth
      - low
@@ -109,9 +109,10 @@ corners. doc/failures.md has each failure's cause and the attempts.
    * - F2
      - stress margin 2 to 4 mV; a forward-biased well
      - high
-     - booster swing peak 1.36 V; S4's well; junction rows
+     - booster swing peak 1.36 V; S4's well; junction rows; the pin drivers x1
      - stress max_terminal_v, pplus_over_nwell_v, nplus_below_sub_v; blk_booster mismatch rows
-     - 1.4517 V at ff -40 C in the bench's pin-load buffers (CI): missed, signoff/pending; junction rows met (0.255 / 0.304 V)
+     - 1.4455 V at ff -40 C (CI), with the pin drivers x1 (1.4517 V behind the x2, CI of f89c5e8):
+       met; junction rows met (0.255 / 0.304 V)
    * - F3
      - calibration after power-up finds code 0
      - high
@@ -151,7 +152,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - the power bench prints each pin, window and the booster; preamp and PB mirrors at 0.8
        of their current after the extracted booster took 42 uW more
      - power power_mw (row power)
-     - 0.591 mW at tt (CI)
+     - 0.588 mW at tt (CI)
    * - F8
      - the review record split over two folders, in prose
      - low
@@ -163,9 +164,9 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - shorter benches (fewer passes and cycles, shorter searches), no row or sample dropped
      - .ci/run prints its CPU time
-     - 150.0 core-minutes (CI of f89c5e8, 8 cores), with the model and flow benches added:
-       offset_trim's CI run ends after pass 3, tcq, power and blk_booster at coarser steps
-       (doc/failures.md, CI time)
+     - 125.2 core-minutes (CI, 8 cores, 20 minutes), with the model and flow benches added:
+       offset_trim's CI run ends after pass 3, tcq, power and blk_booster at coarser steps,
+       offset_trim and powerup with trapezoidal integration (doc/failures.md, CI time): met
    * - run
      - the latch kept its last decision (two equal signs decided 1, 0)
      - high

@@ -33,7 +33,7 @@ typed out from device tables by `cells/gen/mksch.py`; the tables hold the reason
 
 ## Results
 
-"Extracted (CI)" is `.ci/run` (a fresh clone, empty HOME) of commit f89c5e8: `signoff run
+"Extracted (CI)" is `.ci/run` (a fresh clone, empty HOME) of commit 2db7ffb: `signoff run
 signoff/ars.toml`, worst over the corners, temperatures and mismatch samples each row names (tt
 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 105 C), with the booster, the shifter pair and the preamp as
 their extracted leaves (capacitance) and the latch, bias, clock generator, trim DAC and calibration
@@ -45,26 +45,26 @@ ars_model in the same CI run, its parameters from the block benches at each corn
 | row (specification) | bench, figure | schematic | extracted (CI) | model (CI) | limit | status |
 |---|---|---|---|---|---|---|
 | decide_tt, decide | decide wrong_decisions | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs, tt ss ff) | 0 | met |
-| tcq | tcq tcq_ns, ss -40 / 105 C | 1.243 / 1.256 ns (c5c3e35) | 1.252 / 1.296 ns; all drawn 1.768 / 1.738 ns (e22bf2c) | - | 1.5 ns | met with the schematic latch; missed with the drawn latch (pending latch_layout) |
+| tcq | tcq tcq_ns, ss -40 / 105 C | 1.243 / 1.256 ns (c5c3e35) | 1.245 / 1.292 ns; all drawn 1.768 / 1.738 ns (e22bf2c) | - | 1.5 ns | met with the schematic latch; missed with the drawn latch (pending latch_layout) |
 | offset_trimmed | offset_trim residual_mv | - | 1.56 mV (tt sample 7); ss 1.19 mV | worst of 1,000 draws 1.75 mV (ff; model_yield_worst) | 2 mV | met |
 | offset_sigma_untrimmed | offset_trim untrimmed_mv | - | 5.46 mV tt, 6.15 mV ss | - | reported | - |
-| stress | stress max_terminal_v | - | 1.4517 V (ff -40 C, in the bench's pin-load buffers) | - | 1.45 V | missed, pending |
+| stress | stress max_terminal_v | - | 1.4455 V (ff -40 C, in the bench's pin-load buffer after OUTB) | - | 1.45 V | met |
 | startup | stress startup_cycles | - | 2 (ss -40 C) | - | 4 | met |
 | noise | noise vn_mv_rms (an estimate from .noise) | - | 0.283 mV (ff) | - | 0.8 mV | met |
-| power | power power_mw (worst of three common modes) | 0.509 mW (c5c3e35) | 0.591 mW (tt) | - | 0.6 mW | met |
-| model_agree | model tdec_err_pct (model against the core, 0.1 to 10 mV) | - | core 3.77 % tt, 4.89 % ss, 4.63 % ff | (the row compares the two) | 20 % | met |
+| power | power power_mw (worst of three common modes) | 0.509 mW (c5c3e35) | 0.588 mW (tt) | - | 0.6 mW | met |
+| model_agree | model tdec_err_pct (model against the core, 0.1 to 10 mV) | - | core 3.66 % tt, 4.89 % ss, 4.70 % ff | (the row compares the two) | 20 % | met |
 | logic_bench, logic_reset | logic failures (1,745 checks), reset_unknowns | - | 0, 0 | - | 0 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | flow (ars_cal, stock flow, slow and fast, 5 % derate) | - | 0; 0.251 ns; 0.076 ns | - | 0; >= 0; >= 0 | met |
 | decide_ss_1v32 (own) | decide wrong_decisions | - | 0 (ss 1.32 V) | - | 0 | met |
 | decide_isi (own, R3) | decide isi_pct | - | 2.747 % (ss) | - | 2 % | missed, pending |
-| decide_pair_margin (own, R6) | decide pair_margin_v | - | 34.1 mV (ff) | - | 30 mV | met |
+| decide_pair_margin (own, R6) | decide pair_margin_v | - | 35.3 mV (ff) | - | 30 mV | met |
 | offset_held_temp (own, case 1) | offset_trim residual_held_mv | - | 11.94 mV (ss sample 2) | - | 2 mV | missed, pending |
 | powerup_decide / _code (own, F3) | powerup | - | 6 wrong, 17 steps (ss) | - | 0, 1 | missed, pending |
 | stress_pplus_nwell / _nplus_sub (own, F2) | stress | - | 0.255 / 0.304 V | - | 0.3 / 0.4 V | met |
 | booster_swing_peak / _settled (own, R1), and under mismatch | blk_booster | - | 1.378 / 1.357 V; mismatch 1.377 / 1.357 V | - | <= 1.40 / >= 1.30 V | met |
 | model_prbs, model_yield_worst (own) | model prbs_errors, residual_worst_mv | - | - | 0; 1.75 mV (ff) | 0; 2 mV | met |
-| stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0, model_agree_1v0 | | - | 0; 1.380 V; 0.420 mV; 0.440 mW; 12.9 % | | | met |
-| stretch: tcq_1v0, offset_trimmed_1v0, startup_1v0, offset_cm_shift | | - | 1.715 ns; 2.06 mV; 20; 5.63 mV | - | 1.5 ns; 2 mV; 4; 3 mV | missed |
+| stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0, model_agree_1v0 | | - | 0; 1.380 V; 0.420 mV; 0.438 mW; 12.9 % | | | met |
+| stretch: tcq_1v0, offset_trimmed_1v0, startup_1v0, offset_cm_shift | | - | 1.706 ns; 2.06 mV; 20; 5.63 mV | - | 1.5 ns; 2 mV; 4; 3 mV | missed |
 
 The drawn leaves (`signoff run signoff/ars_core.toml`, kind analog, in the same CI run): DRC 0 and
 an LVS match on all four leaves, extraction, the project's rule check (LU.b, wide-metal spacing: 0
@@ -74,7 +74,7 @@ whole-macro rows do not take the drawn latch yet. Areas (um2, each leaf's boundi
 of e22bf2c, read with klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444,
 ars_preamp 3503, ars_latch 3380. The flow's ars_cal: 136 cells, 2072 um2.
 
-CPU time of the CI run: 150.0 core-minutes (f89c5e8, 8 cores, 25 minutes), against 204.0 before
+CPU time of the CI run: 125.2 core-minutes (2db7ffb, 8 cores, 20 minutes), against 204.0 before
 this issue's second part (31286b1). The crossing corners (outside CI, `make crossings`) are tabled
 in `doc/crossings.md`; the datasheet is `doc/datasheet.md`; every review case with its fix, test
 and latest figure is in `doc/design_review.rst`, every design failure in `doc/failures.md`. Rows

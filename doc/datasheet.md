@@ -41,7 +41,7 @@ Signal path:
            (INP side, INN side)   +-->[ars_preamp]--VOP, VON--+-------+
  INN --+-->[ars_shiftpair]--VGN-->+                           |
        |        ^   ^   ^   ^              ^ PB               +-->[ars_latch]--> OUT, OUTB, VALID
-       |   VSHIFT  VR  TRK  PRE, PREB                                 ^  LCLK       (buf_2 each)
+       |   VSHIFT  VR  TRK  PRE, PREB                                 ^  LCLK       (buf_1 each)
        |           TRKB_BST                                           |
        +--[ars_caltg]-- shorts INP to INN while CAL is high (CAL through buf_4, inv_4)
 
@@ -239,7 +239,7 @@ gates, and an inv_1 output was kicked past its rail (1.47 V) in the stress bench
 | nMOS | 4 / 0.13 | helps at 0.6 V and high VDD only; small for the off-state load |
 
 The measured short: cal_r_ohm 171 to 178 Ohm (offset_trim, tt, 1.08 V, ten samples, a signoff sim
-of the tree of f89c5e8 before its commit).
+of the tree of 2db7ffb before its commit).
 
 ### Calibration logic (ars_cal)
 
@@ -267,9 +267,9 @@ runs the search again from mid scale.
 | CLK | digital input | VDD | 200 MHz, 50 %: reset and track while high, decide at the fall; enters the clock generator directly |
 | CAL | digital input | VDD | high: the calibration switch shorts INP to INN (ars_cal's cal); through a sg13g2_buf_4 and sg13g2_inv_4 |
 | T0 .. T5 | digital inputs | VDD | trim code, T5 the MSB (ars_cal's trim); Tk = 1 steers bit k's current to VOP; each through a sg13g2_buf_1 |
-| OUT | digital output | VDD | 1 when INP > INN at the sample instant (less the trimmed offset); set at the decision, held until the next; sg13g2_buf_2 |
-| OUTB | digital output | VDD | the complement of OUT; sg13g2_buf_2 |
-| VALID | digital output | VDD | high from the decision to the next CLK rise, low during the reset; sg13g2_buf_2 |
+| OUT | digital output | VDD | 1 when INP > INN at the sample instant (less the trimmed offset); set at the decision, held until the next; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
+| OUTB | digital output | VDD | the complement of OUT; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
+| VALID | digital output | VDD | high from the decision to the next CLK rise, low during the reset; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
 
 OUT at a CLK rise is the decision of the fall before it; `ars_cal` and the benches sample it
 there.
@@ -352,7 +352,7 @@ high from the next rise, done 13 rises later).
 
 **Power-up at ss is not met yet.** The rows powerup_decide (no wrong decision after a calibration
 that follows the supply ramp) and powerup_code (the code within one step of the code from a settled
-start) are missed at ss. In the CI run of f89c5e8 the ramped run at ss made 6 wrong decisions and
+start) are missed at ss. In the CI run of 2db7ffb the ramped run at ss made 6 wrong decisions and
 found code 48 against 31 from a settled start (17 steps); tt and ff were met (0 wrong, code 31
 against 31). The cause (signoff/pending): the trim DAC's current appears about 50 ns after the
 supply ramp starts, after the search's first trial at 48.5 ns; the replica tail node CR, with the
@@ -368,7 +368,7 @@ no safe delay.
 2 mV at the other.** The row offset_held_temp takes the code found at the corner's temperature and
 holds it at the other end. It is missed: worst 11.94 mV (ss, 1.08 V, sample 2, trimmed at -40 C
 and held at 105 C) and 6.06 mV at tt (sample 7, 27 C to 105 C), 13 of 20 samples over 2 mV, in the
-CI run of f89c5e8, while the trim itself left at most 1.56 mV on the same 20 samples. Where the code
+CI run of 2db7ffb, while the trim itself left at most 1.56 mV on the same 20 samples. Where the code
 is far from mid scale, the DAC's correction grows with temperature (its replica pair's spread
 against its dV); `make offset-full` prints the split per sample (untrimmed offset and the DAC's
 correction at both ends), outside CI.
@@ -420,7 +420,7 @@ was. Unknown cal or trim gives an unknown OUT.
 Parameters, each from a block simulation at the same corner in the same CI run
 (`scripts/model_bench.py`):
 
-| parameter | meaning | source | CI run of f89c5e8, tt |
+| parameter | meaning | source | CI run of 2db7ffb, tt |
 |---|---|---|---|
 | a | level-shift gain, differential | `benches/model_shift.sp`: a_track, gate over pin differential 0.2 ns before TRK falls, 200 MS/s (ars_shiftpair) | 0.5418 |
 | A | preamp gain | `benches/model_preamp.sp`: gain_a at code 32 (ars_preamp with ars_bias and ars_trimdac) | 3.493 |
@@ -435,15 +435,15 @@ The model is compared with the core on one figure, decision time against overdri
 1, 3 and 10 mV (`benches/model_core.sp`: the whole macro as transistors, drawn leaves extracted,
 LCLK fall to VALID, each overdrive above the core's own threshold of a 0 -> 1 decision, each
 after a 0: the comparator remembers its last decision, design review). The core is never used to fit. tdec_err_pct, the worst |model - core| / core over the five,
-is the row model_agree (at most 20 %). In the CI run of f89c5e8 it was 3.77 % at tt, 4.89 % at ss
-and 4.63 % at ff, and 3.45 to 12.9 % at 1.0 V (latch schematic, booster, shifter pair and preamp
+is the row model_agree (at most 20 %). In the CI run of 2db7ffb it was 3.66 % at tt, 4.89 % at ss
+and 4.70 % at ff, and 3.46 to 12.9 % at 1.0 V (latch schematic, booster, shifter pair and preamp
 extracted); doc/plot_tdec.png shows the curves.
 
 The model carries two long records with ars_cal in the loop and noise on:
 `model/ars_prbs_tb.sv` (10,000 PRBS7 decisions at +/-5 mV, a third at each common mode: row
 model_prbs) and `model/ars_yield_tb.sv` (1,000 draws of the untrimmed offset, each calibrated; the
 residual at the pins |draw - step (code - 32)|: row model_yield_worst). In the CI run of
-f89c5e8: 0 PRBS errors at tt, ss and ff; 100 % of draws within 2 mV at each, worst 1.45 mV at tt,
+2db7ffb: 0 PRBS errors at tt, ss and ff; 100 % of draws within 2 mV at each, worst 1.45 mV at tt,
 1.12 mV at ss, 1.75 mV at ff (doc/plot_offset_hist.png). With the DAC's R1 at 7.5 um (range
 +/-19.2 mV at tt) the tt record had left a 25.3 mV draw at code 63, 6.76 mV off: the reason for
 R1 at 12 um. The same model and its logic bench
@@ -478,61 +478,60 @@ schematic. With the drawn latch, tcq read 1.768 / 1.738 ns at ss -40 / 105 C aga
 
 ## Results
 
-From `.ci/run` of commit f89c5e8 (a fresh clone, empty HOME: `signoff run` on each
-configuration in signoff/; the later commits change records and the power bench's step ceiling
-only). Columns: the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`,
+From `.ci/run` of commit 2db7ffb (a fresh clone, empty HOME: `signoff run` on each
+configuration in signoff/; the later commits change records only). Columns: the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`,
 outside CI, where run);
 extracted, as CI runs the whole macro (booster, shifter pair and preamp extracted, the rest
 schematic); the model's figure where the row has one; the run that printed them.
 
 | row (figure) | limit | schematic | extracted | model | run |
 |---|---|---|---|---|---|
-| decide_tt: decide.wrong_decisions, tt | 0 | - | 0 (tt) | - | CI f89c5e8 |
-| decide: decide.wrong_decisions, every corner | 0 | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs) | CI f89c5e8 |
-| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | 1.243 / 1.256 ns (c5c3e35, before this issue's changes) | 1.252 / 1.296 ns (-40 / 105 C; the latch schematic); 1.768 / 1.738 ns with the drawn latch (e22bf2c, outside CI) | - | CI f89c5e8 |
-| offset_trimmed: offset_trim.residual_mv, tt and ss, 1.08 V, 10 samples | at most 2 mV | - | 1.56 mV (tt sample 7); ss 1.19 mV | 1.75 mV worst of 1,000 draws (ff; model_yield_worst) | CI f89c5e8 |
-| offset_sigma_untrimmed: offset_trim.untrimmed_mv, sigma | reported | - | 5.46 mV tt, 6.15 mV ss | - | CI f89c5e8 |
-| stress: stress.max_terminal_v | at most 1.45 V | - | 1.4517 V (ff -40 C, the bench's pin-load buffers): missed | - | CI f89c5e8 |
-| startup: stress.startup_cycles | at most 4 | - | 2 (ss -40 C) | - | CI f89c5e8 |
-| noise: noise.vn_mv_rms (an estimate from .noise) | at most 0.8 mV | - | 0.283 mV (ff) | - | CI f89c5e8 |
-| power: power.power_mw, tt | at most 0.6 mW | 0.509 mW (c5c3e35) | 0.591 mW (tt; the power bench at 5 ps steps) | - | CI f89c5e8 |
-| model_agree: model.tdec_err_pct | at most 20 % | - | core against model: 3.77 % tt, 4.89 % ss, 4.63 % ff | (compared) | CI f89c5e8 |
-| logic_bench: logic.failures | 0 | - | - | 0 of 1,745 checks | CI f89c5e8 |
-| logic_reset: logic.reset_unknowns | 0 | - | - | 0 (RTL) | CI f89c5e8 |
-| flow_violations: flow.violations | 0 | - | 0 (routed ars_cal) | - | CI f89c5e8 |
-| flow_setup_slack: flow.setup_slack_ns | at least 0 ns | - | 0.251 ns | - | CI f89c5e8 |
-| flow_hold_slack: flow.hold_slack_ns | at least 0 ns | - | 0.076 ns | - | CI f89c5e8 |
-| offset_cm_shift (stretch): offset_trim.cm_shift_mv | at most 3 mV | - | 5.63 mV (ss sample 2): missed | - | CI f89c5e8 |
-| decide_1v0 (stretch): decide.wrong_decisions, 1.0 V | 0 | - | 0 | - | CI f89c5e8 |
-| tcq_1v0 (stretch): tcq.tcq_ns, ss, 1.0 V | at most 1.5 ns | - | 1.715 ns (ss -40 C): missed | - | CI f89c5e8 |
-| offset_trimmed_1v0 (stretch): offset_trim.residual_mv, 1.0 V | at most 2 mV | - | 2.06 mV (ss sample 9): missed | - | CI f89c5e8 |
-| stress_1v0 (stretch): stress.max_terminal_v, 1.0 V | at most 1.45 V | - | 1.380 V | - | CI f89c5e8 |
-| startup_1v0 (stretch): stress.startup_cycles, 1.0 V | at most 4 | - | 20 (ss, ff 105 C): missed | - | CI f89c5e8 |
-| noise_1v0 (stretch): noise.vn_mv_rms, 1.0 V | at most 0.8 mV | - | 0.420 mV (ff) | - | CI f89c5e8 |
-| power_1v0 (stretch): power.power_mw, tt, 1.0 V | at most 0.6 mW | - | 0.440 mW | - | CI f89c5e8 |
-| model_agree_1v0 (stretch): model.tdec_err_pct, 1.0 V | at most 20 % | - | 12.9 % (ss) | (compared) | CI f89c5e8 |
-| decide_ss_1v32 (own): decide.wrong_decisions, ss, 1.32 V | 0 | - | 0 | - | CI f89c5e8 |
-| decide_isi (own): decide.isi_pct, ss | at most 2 % | - | 2.747 % (ss): missed | - | CI f89c5e8 |
-| decide_pair_margin (own): decide.pair_margin_v, ff | at least 30 mV | - | 34.1 mV (ff) | - | CI f89c5e8 |
-| offset_held_temp (own): offset_trim.residual_held_mv | at most 2 mV | - | 11.94 mV (ss sample 2; 13 of 20 over 2 mV): missed | - | CI f89c5e8 |
-| powerup_decide (own): powerup.powerup_wrong | 0 | - | 6 (ss): missed; tt, ff 0 | - | CI f89c5e8 |
-| powerup_code (own): powerup.code_steps | at most 1 | - | 17 steps (ss, code 48 against 31): missed; tt, ff 0 | - | CI f89c5e8 |
-| stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | - | 0.255 V (ff -40 C) | - | CI f89c5e8 |
-| stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | - | 0.304 V (ss -40 C) | - | CI f89c5e8 |
-| model_prbs (own): model.prbs_errors | 0 | - | - | 0 (tt, ss, ff) | CI f89c5e8 |
-| model_yield_worst (own): model.residual_worst_mv | at most 2 mV | - | - | 1.75 mV (ff); 100 % within 2 mV at tt, ss, ff | CI f89c5e8 |
-| booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | - | 1.378 V (tt -40 C) | - | CI f89c5e8 |
-| booster_swing_settled (own): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss 105 C) | - | CI f89c5e8 |
-| booster_swing_peak_mismatch (own): blk_booster.swing_max_v, 8 samples | at most 1.40 V | - | 1.377 V (tt sample 3) | - | CI f89c5e8 |
-| booster_swing_settled_mismatch (own): blk_booster.swing_end_min_v, 8 samples | at least 1.30 V | - | 1.357 V (ss sample 7) | - | CI f89c5e8 |
-| shiftpair_isi (drawn leaf): blk_shift.isi_pct | at most 2 % | - | 1.41 % (ss) | - | CI f89c5e8 (ars_core) |
-| shiftpair_a_dm (drawn leaf, stretch): blk_shift.a_dm_min | at least 0.75 | - | 0.512 (ff): missed (stretch) | - | CI f89c5e8 (ars_core) |
-| preamp_gain (drawn leaf): blk_preamp.gain_a | at least 3.2 | - | 3.49 (tt) | - | CI f89c5e8 (ars_core) |
-| booster_swing_drawn (drawn leaf): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss) | - | CI f89c5e8 (ars_core) |
-| booster_peak_drawn (drawn leaf): blk_booster.swing_max_v | at most 1.40 V | - | 1.377 V (tt) | - | CI f89c5e8 (ars_core) |
-| latch_tdec_drawn (drawn leaf): blk_latch.tdec_1mv_ps | at most 1200 ps | 980 ps (ss) | 1363 ps (ss): missed | - | CI f89c5e8 (ars_core) |
-| layout_lub (drawn leaves): rules.lub_violations | 0 | - | 0 | - | CI f89c5e8 (ars_core) |
-| layout_wide_metal (drawn leaves): rules.wide_metal_violations | 0 | - | 0 | - | CI f89c5e8 (ars_core) |
+| decide_tt: decide.wrong_decisions, tt | 0 | - | 0 (tt) | - | CI 2db7ffb |
+| decide: decide.wrong_decisions, every corner | 0 | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs) | CI 2db7ffb |
+| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | 1.243 / 1.256 ns (c5c3e35, before this issue's changes) | 1.245 / 1.292 ns (-40 / 105 C; the latch schematic); 1.768 / 1.738 ns with the drawn latch (e22bf2c, outside CI) | - | CI 2db7ffb |
+| offset_trimmed: offset_trim.residual_mv, tt and ss, 1.08 V, 10 samples | at most 2 mV | - | 1.56 mV (tt sample 7); ss 1.19 mV | 1.75 mV worst of 1,000 draws (ff; model_yield_worst) | CI 2db7ffb |
+| offset_sigma_untrimmed: offset_trim.untrimmed_mv, sigma | reported | - | 5.46 mV tt, 6.15 mV ss | - | CI 2db7ffb |
+| stress: stress.max_terminal_v | at most 1.45 V | - | 1.4455 V (ff -40 C, the bench's pin-load buffer after OUTB) | - | CI 2db7ffb |
+| startup: stress.startup_cycles | at most 4 | - | 2 (ss -40 C) | - | CI 2db7ffb |
+| noise: noise.vn_mv_rms (an estimate from .noise) | at most 0.8 mV | - | 0.283 mV (ff) | - | CI 2db7ffb |
+| power: power.power_mw, tt | at most 0.6 mW | 0.509 mW (c5c3e35) | 0.588 mW (tt) | - | CI 2db7ffb |
+| model_agree: model.tdec_err_pct | at most 20 % | - | core against model: 3.66 % tt, 4.89 % ss, 4.70 % ff | (compared) | CI 2db7ffb |
+| logic_bench: logic.failures | 0 | - | - | 0 of 1,745 checks | CI 2db7ffb |
+| logic_reset: logic.reset_unknowns | 0 | - | - | 0 (RTL) | CI 2db7ffb |
+| flow_violations: flow.violations | 0 | - | 0 (routed ars_cal) | - | CI 2db7ffb |
+| flow_setup_slack: flow.setup_slack_ns | at least 0 ns | - | 0.251 ns | - | CI 2db7ffb |
+| flow_hold_slack: flow.hold_slack_ns | at least 0 ns | - | 0.076 ns | - | CI 2db7ffb |
+| offset_cm_shift (stretch): offset_trim.cm_shift_mv | at most 3 mV | - | 5.63 mV (ss sample 2): missed | - | CI 2db7ffb |
+| decide_1v0 (stretch): decide.wrong_decisions, 1.0 V | 0 | - | 0 | - | CI 2db7ffb |
+| tcq_1v0 (stretch): tcq.tcq_ns, ss, 1.0 V | at most 1.5 ns | - | 1.706 ns (ss -40 C): missed | - | CI 2db7ffb |
+| offset_trimmed_1v0 (stretch): offset_trim.residual_mv, 1.0 V | at most 2 mV | - | 2.06 mV (ss sample 2): missed | - | CI 2db7ffb |
+| stress_1v0 (stretch): stress.max_terminal_v, 1.0 V | at most 1.45 V | - | 1.380 V | - | CI 2db7ffb |
+| startup_1v0 (stretch): stress.startup_cycles, 1.0 V | at most 4 | - | 20 (ss, ff 105 C): missed | - | CI 2db7ffb |
+| noise_1v0 (stretch): noise.vn_mv_rms, 1.0 V | at most 0.8 mV | - | 0.420 mV (ff) | - | CI 2db7ffb |
+| power_1v0 (stretch): power.power_mw, tt, 1.0 V | at most 0.6 mW | - | 0.438 mW | - | CI 2db7ffb |
+| model_agree_1v0 (stretch): model.tdec_err_pct, 1.0 V | at most 20 % | - | 12.9 % (ss) | (compared) | CI 2db7ffb |
+| decide_ss_1v32 (own): decide.wrong_decisions, ss, 1.32 V | 0 | - | 0 | - | CI 2db7ffb |
+| decide_isi (own): decide.isi_pct, ss | at most 2 % | - | 2.747 % (ss): missed | - | CI 2db7ffb |
+| decide_pair_margin (own): decide.pair_margin_v, ff | at least 30 mV | - | 35.3 mV (ff) | - | CI 2db7ffb |
+| offset_held_temp (own): offset_trim.residual_held_mv | at most 2 mV | - | 11.94 mV (ss sample 2; 13 of 20 over 2 mV): missed | - | CI 2db7ffb |
+| powerup_decide (own): powerup.powerup_wrong | 0 | - | 6 (ss): missed; tt, ff 0 | - | CI 2db7ffb |
+| powerup_code (own): powerup.code_steps | at most 1 | - | 17 steps (ss, code 48 against 31): missed; tt, ff 0 | - | CI 2db7ffb |
+| stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | - | 0.255 V (ff -40 C) | - | CI 2db7ffb |
+| stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | - | 0.304 V (ss -40 C) | - | CI 2db7ffb |
+| model_prbs (own): model.prbs_errors | 0 | - | - | 0 (tt, ss, ff) | CI 2db7ffb |
+| model_yield_worst (own): model.residual_worst_mv | at most 2 mV | - | - | 1.75 mV (ff); 100 % within 2 mV at tt, ss, ff | CI 2db7ffb |
+| booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | - | 1.378 V (tt -40 C) | - | CI 2db7ffb |
+| booster_swing_settled (own): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss 105 C) | - | CI 2db7ffb |
+| booster_swing_peak_mismatch (own): blk_booster.swing_max_v, 8 samples | at most 1.40 V | - | 1.377 V (tt sample 3) | - | CI 2db7ffb |
+| booster_swing_settled_mismatch (own): blk_booster.swing_end_min_v, 8 samples | at least 1.30 V | - | 1.357 V (ss sample 7) | - | CI 2db7ffb |
+| shiftpair_isi (drawn leaf): blk_shift.isi_pct | at most 2 % | - | 1.41 % (ss) | - | CI 2db7ffb (ars_core) |
+| shiftpair_a_dm (drawn leaf, stretch): blk_shift.a_dm_min | at least 0.75 | - | 0.512 (ff): missed (stretch) | - | CI 2db7ffb (ars_core) |
+| preamp_gain (drawn leaf): blk_preamp.gain_a | at least 3.2 | - | 3.49 (tt) | - | CI 2db7ffb (ars_core) |
+| booster_swing_drawn (drawn leaf): blk_booster.swing_end_min_v | at least 1.30 V | - | 1.357 V (ss) | - | CI 2db7ffb (ars_core) |
+| booster_peak_drawn (drawn leaf): blk_booster.swing_max_v | at most 1.40 V | - | 1.377 V (tt) | - | CI 2db7ffb (ars_core) |
+| latch_tdec_drawn (drawn leaf): blk_latch.tdec_1mv_ps | at most 1200 ps | 980 ps (ss) | 1361 ps (ss): missed | - | CI 2db7ffb (ars_core) |
+| layout_lub (drawn leaves): rules.lub_violations | 0 | - | 0 | - | CI 2db7ffb (ars_core) |
+| layout_wide_metal (drawn leaves): rules.wide_metal_violations | 0 | - | 0 | - | CI 2db7ffb (ars_core) |
 
 ## Plots
 

@@ -350,7 +350,8 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   trapezoidal integration (the header's gear elsewhere): tt sample 7 and ss samples 2 and 9 read
   the same passes, codes and held residuals but one pass 0 0.25 mV apart, in 0.75 of the time (a
   copy of 51be0d7's runs); powerup too (the ramped run at ss: the same code 48 and 6 wrong). decide
-  not (isi_pct read 2.713 against 2.747 % at ss with trap).
+  not (isi_pct read 2.713 against 2.747 % at ss with trap). The CI run of 2db7ffb (with these, and
+  the x1 pin drivers): 125.2 core-minutes, 20 minutes on 8 cores, nothing else running.
 
 ## Trim DAC and power-up (F3, F4)
 
