@@ -38,7 +38,8 @@ corners. doc/failures.md has each failure's cause and the attempts.
    * - R3
      - precharge leaves the previous input on the plates at ss -40 C
      - medium
-     - Cb 0.49 pF, 24u precharge switches; PRE ends from CD1, after the latch's reset kick
+     - Cb about 0.66 pF (four 10.48 um cap_cmim units a side), 24u precharge switches; PRE ends
+       from CD1, after the latch's reset kick; the preamp output equalizer (2db7ffb) raised it 2.42 to 2.75 %
      - decide isi_pct (row decide_isi)
      - 2.747 % at ss (CI): missed, signoff/pending; 2.416 % before the preamp output equalizer (CI of 31286b1)
    * - R4
