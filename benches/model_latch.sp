@@ -7,25 +7,7 @@ model_latch: ars_latch decision time at five input differentials, for the model'
 * rise (VDD/2), second decision; sign_ok_K is 0 where that decision is unlike its input's sign
 * (the latch remembers the 10 mV before it) and sign_errors counts those.
 * Prints vin_mv_K, tdec_ps_K and sign_ok_K for K = 0..4 (0.1, 0.3, 1, 3, 10 mV).
-VDD vdd 0 {vdd}
-VL lclk 0 pulse({vdd} 0 1n 50p 50p 2.45n 5n)
-VOD vod 0 dc 1m
-VSG first 0 pwl(0 1 5n 1 5.05n 0)
-BP vp 0 v = 0.2 + 0.5*(v(first) > 0.5 ? -10m*sgn(v(vod)) : v(vod))
-BN vn 0 v = 0.2 - 0.5*(v(first) > 0.5 ? -10m*sgn(v(vod)) : v(vod))
-RP vp vop 2k
-RN vn von 2k
-VSS vss 0 0
-X1 vdd vss lclk vop von outi outbi validi ars_latch
-XBO out outi vdd 0 sg13g2_buf_1
-XBB outb outbi vdd 0 sg13g2_buf_1
-XBV valid validi vdd 0 sg13g2_buf_1
-XLO lo out vdd 0 sg13g2_buf_1
-XLB lb outb vdd 0 sg13g2_buf_1
-XLV lv valid vdd 0 sg13g2_buf_1
-* the clkgen's gate on VALID (two 1u devices)
-XGP gx validi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XGN gx validi 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.include $ROOT/benches/latch_fixture.sp
 .options method=gear reltol=1e-4
 .csparam vh={vdd/2}
 .save v(lclk) v(out) v(validi)

@@ -23,20 +23,7 @@ VPRER  prer  0 pwl(0 {vdd} 4.8n {vdd} 4.85n 0)
 VPREBR prebr 0 pwl(0 0 4.8n 0 4.85n {vdd})
 VDP dp 0 pwl(0 0 5n 0 5.05n 2.5m)
 VDN dn 0 pwl(0 0 5n 0 5.05n -2.5m)
-.subckt slice vdd vshift trk trkb pre preb dp dn vc=0.6
-VCP sp dp {vc}
-VCN sn dn {vc}
-RSP sp inp 1k
-RSN sn inn 1k
-CIP inp 0 50f
-CIN inn 0 50f
-XSH vdd 0 inp inn vshift vr trk trkb pre preb gp gn ars_shiftpair
-IBIAS vdd ibias {ibias_bench}
-XBIAS vdd 0 ibias pb vr ars_bias
-XPRE vdd 0 gp gn pb outp outn ars_preamp
-XLIP vdd outp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
-XLIN vdd outn vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
-.ends
+.include $ROOT/benches/shift_slice.sp
 XMID  vdd vshift trk  trkb  pre  preb  dp dn slice vc={vmid}
 XMIDR vdd vshift trkr trkbr prer prebr dp dn slice vc={vmid}
 .save v(xmid.inp) v(xmid.inn) v(xmid.gp) v(xmid.gn) v(xmidr.inp) v(xmidr.inn) v(xmidr.gp) v(xmidr.gn)

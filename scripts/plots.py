@@ -28,6 +28,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawread import RawError, read_raw  # noqa: E402
+import model_bench  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ODS = ('p0p1', 'p0p3', 'p1', 'p3', 'p10')
@@ -80,10 +81,14 @@ def read_figures(path):
 
 
 def worst_error_pct(model, core):
-    """Largest |model - core| / core in %, over paired decision times."""
+    """Largest |model - core| / core in %, over paired decision times: the model bench's own
+    measurement (scripts/model_bench.py, worst_error), on the lists paired by position."""
     if len(model) != len(core) or not core:
         raise PlotError('model and core lists differ in length')
-    return max(abs(m - c) / c * 100.0 for m, c in zip(model, core))
+    try:
+        return model_bench.worst_error(dict(enumerate(model)), dict(enumerate(core)))
+    except model_bench.BenchError as e:
+        raise PlotError(str(e))
 
 
 def corner_key(name):
