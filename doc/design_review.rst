@@ -48,13 +48,13 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - 160u weak-inversion pMOS pair on triode nMOS + rhigh loads: A about 3.5; a_DM is about
        0.55, not 0.8 (the pair's gate load), so a_DM * A is about 1.9, not 2.4
      - blk_preamp gain_a (row preamp_gain on the extracted preamp); noise gain_adm_a
-     - gain_a 3.48 tt, 3.74 ss, 3.55 ff (block, the preamp of c5c3e35)
+     - gain_a 3.49 tt, 3.75 ss, 3.57 ff (CI, signoff/ars_core.toml, the extracted preamp)
    * - R5
      - common-mode shift gain starves the tail at VIN = VDD
      - medium
      - tail 208u x 0.5u for Vdsat about 0.1 V; S0 divider sets VR
      - decide tail_vsd_v
-     - tail_vsd_v 0.196 V at ss (CI)
+     - tail_vsd_v 0.203 V at ss (CI)
    * - R6
      - pair in triode at VIN = 0.6 V, ff 105 C
      - medium
@@ -67,7 +67,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - low
      - transmission-gate short (ars_caltg), x4 stdcell drive on CAL/CALB
      - blk_caltg cal_r_ohm; offset_trim residual_live_mv (``make offset-full``, outside CI since f89c5e8)
-     - 111 to 258 ohm over the crossings against 300 ohm (block, 6d77677); cal_r_ohm at most 223 ohm (CI, offset_trim); residual_live_mv up to 6.06 mV where the trim itself is off (offset_trimmed, pending)
+     - 111 to 258 ohm over the crossings against 300 ohm (block, 6d77677); cal_r_ohm at most 223 ohm (CI, offset_trim); residual_live_mv at most 0.94 mV (``make offset-full CORNER=tt`` on the tree of 51be0d7, ten samples)
    * - R8
      - minimum-length latch cannot regenerate at ss cold
      - high

@@ -250,7 +250,8 @@ synchronous release. On a rising edge of start it raises cal, sets trim to 10000
 SETTLE = 2 cycles, then tries the six bits MSB first. Each trial holds two cycles: a bit is set at a
 CLK rise, the decision at the fall just after is ignored, and the rise two cycles after the set
 reads OUT of the second fall. A DAC step reaches VOP - VON with a time constant of about 1.7 ns, so
-the first fall, about 1.3 ns after the bit, saw only half the step (doc/failures.md, trim searches).
+the first fall, about 1.3 ns after the bit, saw only half the step (offset_trim, tt sample 7, a copy
+of the CI run of 31286b1 with VOP and VON saved; doc/failures.md).
 A high OUT means VOP - VON is still positive with the trial bit, which steers its current to VOP, so
 that bit is cleared. After bit 0, cal falls, trim is held and done rises. A new rising edge of start
 runs the search again from mid scale.

@@ -309,6 +309,21 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   core decision now follows a 0 (a cycle at -8 mV before each trial and each overdrive), the
   threshold is that of a 0 -> 1 decision, and the latch fit takes only its decisions of the right
   sign (at least three). doc/design_review.rst lists it.
+- **The DAC's range covered 3.0 sigma of the untrimmed offset** (model bench, tt, first run: the
+  yield record's worst of 1,000 draws 6.76 mV, a 25.3 mV draw left at code 63). Cause: R1 of the
+  DAC at 7.5 um gave +/-19.2 mV at the pins with the shifter's measured a = 0.54 (blk_preamp's DAC
+  figures assume 0.8), against an rms untrimmed offset of 6.32 mV at tt. Fix: R1 12 um, +/-24.6 mV at
+  tt (blk_preamp): worst draw 1.45 mV at tt, 1.75 mV at ff (CI).
+- **Bench: model_core read the search's code at 100 ns**, 2 ns before its last bit was written
+  and before `after` rose (the cycle index of ars_model_logic counted from the rise after
+  rst_n): the check reported a search outside its window. Fix: read at 110 ns.
+- **Tools, met by the helpers** (their reports): Icarus 13's $isunknown on a concatenation
+  returned 1 for known values (ars_model tests each signal alone; on the pending list for the
+  shared notes); Icarus rejects an inout argument of a function and Icarus 12 array initialisers;
+  `within` is an SV keyword; after the two-cycle ars_cal the clock tree got dummy-load inverters
+  whose outputs are on no net, which OpenSTA reports as unannotated (flow_figures.py allows those
+  alone, and OpenSTA names their net NULL); the six-corner decision-time plot was 76 kB (now a
+  64-colour PNG, and the script fails a plot over 60 kB).
 - **`let bad = ($z32 > 1) ...` in model_preamp**: the control language read `>` as an output
   redirect inside `let` ("ambiguous output redirect"). Fix: `gt`.
 
