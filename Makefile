@@ -43,10 +43,11 @@ build/model/%.vvp: model/%.sv model/ars_model.sv $(RTL)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ -s $* $< model/ars_model.sv $(RTL)
 
-# the crossings (issue item 7), outside CI: every block bench at every crossing corner of
-# signoff/crossings/ars_crossings.toml; the results are tabled in doc/crossings.md
+# the crossings (issue item 7), outside CI: every block bench, and the whole macro's stress_trim,
+# at every crossing corner of signoff/crossings/ars_crossings.toml; the results are tabled in
+# doc/crossings.md
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs ss_1v0 ff_1v0
-BLOCK_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg
+BLOCK_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg stress_trim
 .PHONY: crossings
 crossings: all
 	@set -e; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \

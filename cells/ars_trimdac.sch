@@ -80,7 +80,7 @@ C {lab_pin.sym} 920 -430 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 880 -400 0 0 {name=l36 lab=PD}
 C {lab_pin.sym} 920 -370 0 0 {name=l37 lab=PD}
 C {lab_pin.sym} 920 -400 0 0 {name=l38 lab=VDD}
-T {---- bits: unit sources 2^k x (w=1u l=0.5u): 71 unit gates on PD; L=0.5u keeps PD near 0.3 pF so the bias settles before the search (F3), at about 8 % unit matching (0.5 LSB at the MSB); Vsd >= 0.4 V everywhere so no cascode; pMOS steering pair on VDD wells, gate TkB steers to VOP, TkD to VON; two inverters give TkB and a matched TkD} 0 -60 0 0 0.3 0.3 {}
+T {---- bits: unit sources 2^k x (w=1u l=0.5u): 71 unit gates on PD; L=0.5u keeps PD near 0.3 pF so the bias settles before the search (F3), at about 8 % unit matching (0.5 LSB at the MSB); Vsd >= 0.4 V everywhere so no cascode; pMOS steering pair on VDD wells, gate TkB steers to VOP, TkD to VON; two inverters give TkB and a matched TkD, each node loaded by a gate-capacitor pair} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 0 source: 1 unit} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l101 lab=VDD}
@@ -333,3 +333,171 @@ C {lab_pin.sym} 3170 520 0 0 {name=l625 lab=T5D}
 C {lab_pin.sym} 3130 550 0 0 {name=l626 lab=T5B}
 C {lab_pin.sym} 3170 580 0 0 {name=l627 lab=VSS}
 C {lab_pin.sym} 3170 550 0 0 {name=l628 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 750 0 0 {name=MCBN0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on TkB: nMOS 1 / 0.5, about 7 fF while TkB is high; the pMOS below holds it while TkB is low. TkD carries the same pair. They slow the edge of TkB and load TkD, so the charge that a TkB edge couples through the second inverter does not lift TkD past VDD or pull it under VSS; on TkB the pair does the same against the pin edge (bench stress_trim: within 1.45 V at ss, 1.32 V, -40 C). mm_ok=0 on every such capacitor: a load on a logic node, whose mismatch bears on no figure, takes no mismatch draw, so the draws of the devices netlisted after it stay those the offset rows were read with} -160 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 720 0 0 {name=l700 lab=VSS}
+C {lab_pin.sym} -120 750 0 0 {name=l701 lab=T0B}
+C {lab_pin.sym} -80 780 0 0 {name=l702 lab=VSS}
+C {lab_pin.sym} -80 750 0 0 {name=l703 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 900 0 0 {name=MCBP0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T0B, pMOS 1 / 0.5 (while it is low)} -160 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 870 0 0 {name=l704 lab=VDD}
+C {lab_pin.sym} -120 900 0 0 {name=l705 lab=T0B}
+C {lab_pin.sym} -80 930 0 0 {name=l706 lab=VDD}
+C {lab_pin.sym} -80 900 0 0 {name=l707 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 750 0 0 {name=MCDN0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on TkD, nMOS 1 / 0.5, as on TkB} 90 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 720 0 0 {name=l708 lab=VSS}
+C {lab_pin.sym} 130 750 0 0 {name=l709 lab=T0D}
+C {lab_pin.sym} 170 780 0 0 {name=l710 lab=VSS}
+C {lab_pin.sym} 170 750 0 0 {name=l711 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 900 0 0 {name=MCDP0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T0D, pMOS 1 / 0.5 (while it is low)} 90 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 870 0 0 {name=l712 lab=VDD}
+C {lab_pin.sym} 130 900 0 0 {name=l713 lab=T0D}
+C {lab_pin.sym} 170 930 0 0 {name=l714 lab=VDD}
+C {lab_pin.sym} 170 900 0 0 {name=l715 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 750 0 0 {name=MCBN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T1B, as bit 0} 440 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 720 0 0 {name=l716 lab=VSS}
+C {lab_pin.sym} 480 750 0 0 {name=l717 lab=T1B}
+C {lab_pin.sym} 520 780 0 0 {name=l718 lab=VSS}
+C {lab_pin.sym} 520 750 0 0 {name=l719 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MCBP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T1B, pMOS 1 / 0.5 (while it is low)} 440 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 870 0 0 {name=l720 lab=VDD}
+C {lab_pin.sym} 480 900 0 0 {name=l721 lab=T1B}
+C {lab_pin.sym} 520 930 0 0 {name=l722 lab=VDD}
+C {lab_pin.sym} 520 900 0 0 {name=l723 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 750 0 0 {name=MCDN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T1D, as bit 0} 690 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 770 720 0 0 {name=l724 lab=VSS}
+C {lab_pin.sym} 730 750 0 0 {name=l725 lab=T1D}
+C {lab_pin.sym} 770 780 0 0 {name=l726 lab=VSS}
+C {lab_pin.sym} 770 750 0 0 {name=l727 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 900 0 0 {name=MCDP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T1D, pMOS 1 / 0.5 (while it is low)} 690 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 770 870 0 0 {name=l728 lab=VDD}
+C {lab_pin.sym} 730 900 0 0 {name=l729 lab=T1D}
+C {lab_pin.sym} 770 930 0 0 {name=l730 lab=VDD}
+C {lab_pin.sym} 770 900 0 0 {name=l731 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 750 0 0 {name=MCBN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T2B, as bit 0} 1040 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 720 0 0 {name=l732 lab=VSS}
+C {lab_pin.sym} 1080 750 0 0 {name=l733 lab=T2B}
+C {lab_pin.sym} 1120 780 0 0 {name=l734 lab=VSS}
+C {lab_pin.sym} 1120 750 0 0 {name=l735 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 900 0 0 {name=MCBP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T2B, pMOS 1 / 0.5 (while it is low)} 1040 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 870 0 0 {name=l736 lab=VDD}
+C {lab_pin.sym} 1080 900 0 0 {name=l737 lab=T2B}
+C {lab_pin.sym} 1120 930 0 0 {name=l738 lab=VDD}
+C {lab_pin.sym} 1120 900 0 0 {name=l739 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 750 0 0 {name=MCDN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T2D, as bit 0} 1290 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1370 720 0 0 {name=l740 lab=VSS}
+C {lab_pin.sym} 1330 750 0 0 {name=l741 lab=T2D}
+C {lab_pin.sym} 1370 780 0 0 {name=l742 lab=VSS}
+C {lab_pin.sym} 1370 750 0 0 {name=l743 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 900 0 0 {name=MCDP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T2D, pMOS 1 / 0.5 (while it is low)} 1290 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1370 870 0 0 {name=l744 lab=VDD}
+C {lab_pin.sym} 1330 900 0 0 {name=l745 lab=T2D}
+C {lab_pin.sym} 1370 930 0 0 {name=l746 lab=VDD}
+C {lab_pin.sym} 1370 900 0 0 {name=l747 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 750 0 0 {name=MCBN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T3B, as bit 0} 1640 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 720 0 0 {name=l748 lab=VSS}
+C {lab_pin.sym} 1680 750 0 0 {name=l749 lab=T3B}
+C {lab_pin.sym} 1720 780 0 0 {name=l750 lab=VSS}
+C {lab_pin.sym} 1720 750 0 0 {name=l751 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MCBP3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T3B, pMOS 1 / 0.5 (while it is low)} 1640 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 870 0 0 {name=l752 lab=VDD}
+C {lab_pin.sym} 1680 900 0 0 {name=l753 lab=T3B}
+C {lab_pin.sym} 1720 930 0 0 {name=l754 lab=VDD}
+C {lab_pin.sym} 1720 900 0 0 {name=l755 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 750 0 0 {name=MCDN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T3D, as bit 0} 1890 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 720 0 0 {name=l756 lab=VSS}
+C {lab_pin.sym} 1930 750 0 0 {name=l757 lab=T3D}
+C {lab_pin.sym} 1970 780 0 0 {name=l758 lab=VSS}
+C {lab_pin.sym} 1970 750 0 0 {name=l759 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 900 0 0 {name=MCDP3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T3D, pMOS 1 / 0.5 (while it is low)} 1890 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1970 870 0 0 {name=l760 lab=VDD}
+C {lab_pin.sym} 1930 900 0 0 {name=l761 lab=T3D}
+C {lab_pin.sym} 1970 930 0 0 {name=l762 lab=VDD}
+C {lab_pin.sym} 1970 900 0 0 {name=l763 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 750 0 0 {name=MCBN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T4B, as bit 0} 2240 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 720 0 0 {name=l764 lab=VSS}
+C {lab_pin.sym} 2280 750 0 0 {name=l765 lab=T4B}
+C {lab_pin.sym} 2320 780 0 0 {name=l766 lab=VSS}
+C {lab_pin.sym} 2320 750 0 0 {name=l767 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 900 0 0 {name=MCBP4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T4B, pMOS 1 / 0.5 (while it is low)} 2240 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 870 0 0 {name=l768 lab=VDD}
+C {lab_pin.sym} 2280 900 0 0 {name=l769 lab=T4B}
+C {lab_pin.sym} 2320 930 0 0 {name=l770 lab=VDD}
+C {lab_pin.sym} 2320 900 0 0 {name=l771 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 750 0 0 {name=MCDN4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T4D, as bit 0} 2490 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 720 0 0 {name=l772 lab=VSS}
+C {lab_pin.sym} 2530 750 0 0 {name=l773 lab=T4D}
+C {lab_pin.sym} 2570 780 0 0 {name=l774 lab=VSS}
+C {lab_pin.sym} 2570 750 0 0 {name=l775 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 900 0 0 {name=MCDP4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T4D, pMOS 1 / 0.5 (while it is low)} 2490 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2570 870 0 0 {name=l776 lab=VDD}
+C {lab_pin.sym} 2530 900 0 0 {name=l777 lab=T4D}
+C {lab_pin.sym} 2570 930 0 0 {name=l778 lab=VDD}
+C {lab_pin.sym} 2570 900 0 0 {name=l779 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 750 0 0 {name=MCBN5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T5B, as bit 0} 2840 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 720 0 0 {name=l780 lab=VSS}
+C {lab_pin.sym} 2880 750 0 0 {name=l781 lab=T5B}
+C {lab_pin.sym} 2920 780 0 0 {name=l782 lab=VSS}
+C {lab_pin.sym} 2920 750 0 0 {name=l783 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 900 0 0 {name=MCBP5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T5B, pMOS 1 / 0.5 (while it is low)} 2840 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 870 0 0 {name=l784 lab=VDD}
+C {lab_pin.sym} 2880 900 0 0 {name=l785 lab=T5B}
+C {lab_pin.sym} 2920 930 0 0 {name=l786 lab=VDD}
+C {lab_pin.sym} 2920 900 0 0 {name=l787 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 750 0 0 {name=MCDN5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T5D, as bit 0} 3090 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3170 720 0 0 {name=l788 lab=VSS}
+C {lab_pin.sym} 3130 750 0 0 {name=l789 lab=T5D}
+C {lab_pin.sym} 3170 780 0 0 {name=l790 lab=VSS}
+C {lab_pin.sym} 3170 750 0 0 {name=l791 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 900 0 0 {name=MCDP5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m mm_ok=0"}
+T {gate capacitor on T5D, pMOS 1 / 0.5 (while it is low)} 3090 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3170 870 0 0 {name=l792 lab=VDD}
+C {lab_pin.sym} 3130 900 0 0 {name=l793 lab=T5D}
+C {lab_pin.sym} 3170 930 0 0 {name=l794 lab=VDD}
+C {lab_pin.sym} 3170 900 0 0 {name=l795 lab=VDD}
