@@ -77,6 +77,10 @@ option reltol=1e-3
 * pass 0 read the same as with gear in tt sample 7 and ss samples 2 and 9 but one 0.25 mV apart
 * (the search's own scatter), in 0.75 of the time (doc/failures.md, CI time)
 option method=trap
+* when Newton, gmin stepping and source stepping all fail to find the operating point (as at tt,
+* 1.0 V, sample 5), it comes from a 10 ns transient with the sources held (ngspice's optran); a run
+* whose operating point converged before is unchanged
+optran 1 1 1 50p 10n 0
 if heldc eq 1
   if fullc eq 1
     tran 50p 130n
