@@ -198,6 +198,12 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - an nMOS between VOP and VON during PRE (ars_top): 0.81 mV left, the plates' ISI
      - model_core's threshold after a 0 and after a 1 (scratch copies of its run, tt)
      - 0.81 mV (tt, outside CI); the core's decisions in the model bench follow a 0
+   * - run
+     - a falling trim bit lifted its complement node TkD past VDD (1.4775 V, ss 1.32 V -40 C)
+     - high
+     - a gate-capacitor pair on every TkB and TkD
+     - stress_trim (rows stress_trim_bits, _ss_1v32)
+     - 1.4467 V, ss 1.32 V -40 C (signoff run of 2f6c41c)
    * - model
      - the model against the core (issue 7)
      - medium

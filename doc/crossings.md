@@ -109,6 +109,25 @@ The latch's 1.46 V in blk_latch at this crossing comes from the bench's ideal 50
 the macro (LCLK from the clkgen) no latch device is among the five worst (1.43 V and above).
 decide ss at 1.32 V: 0 wrong (decide_ss_1v32, same tree).
 
+## Whole macro while the trim bits change (stress_trim)
+
+`signoff sim signoff/crossings/ars_crossings.toml stress_trim --corner X -j 1 --samples 0 --at
+temp=T` at each crossing (ss_cold_1v32 from `signoff sim signoff/ars.toml stress_trim --corner ss
+--at vdd=1.32`), on the tree of 126fcf7: the whole macro calibrating while each trim bit is raised
+and lowered through a sg13g2_buf_1 and 10 fF (benches/stress_trim.sp), with the DAC's gate-capacitor
+pairs on TkB and TkD; extracted booster, shifter pair and preamp, the other cells as schematics.
+Limit: the rows stress_trim_bits and stress_trim_bits_ss_1v32 (1.45 V); the 1.42 V schematic
+budget of this file is marked where it is passed.
+
+| crossing | max_terminal_v | worst device | pass or miss |
+|---|---|---|---|
+| ss_cold_1v32 | 1.4467 | the macro's OUT buffer (xbo, nMOS d-s), kicked by the load cell's input; the DAC's worst 1.421 (XMI1Nk g-s, the pin buffer's edge) | pass (row); over the 1.42 V budget |
+| ff_hot_1v08 | 1.3581 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.135 (XMI1Nk g-s) | pass |
+| ss_bcs | 1.3613 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.197 (XMI1Nk g-s) | pass |
+| ff_wcs | 1.4197 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.378 (XMI1Nk g-s) | pass |
+| ss_1v0 | 1.3649 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.113 (XMI1Nk g-s) | pass |
+| ff_1v0 | 1.3339 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.052 (XMI1Nk g-s) | pass |
+
 ## What is mended and what is listed
 
 Mended after the tables above were made (the tables keep the figures of 6d77677):

@@ -224,6 +224,7 @@ are made inside.
 | reference diode | pMOS 8 / 0.5 (8) | eight units: Iu = 4 gm_rep dV / 8 |
 | unit sources | 2^k x pMOS 1 / 0.5 | 71 unit gates on PD; L 0.5 keeps PD near 0.3 pF so the bias settles before the search (F3); about 8 % unit matching |
 | steering pairs | pMOS 1 / 0.13 (bits 0 to 3), 2 (bit 4), 4 (bit 5) | minimum L for low charge injection |
+| bit drivers | two inverters a bit (pMOS 1 / 0.13, nMOS 0.5 / 0.13) give TkB and TkD; each of the two nodes carries a gate-capacitor pair, nMOS and pMOS 1 / 0.5 (about 7 fF each; no mismatch draw, mm_ok=0) | minimum logic; the pair slows the TkB edge and loads TkD, so that a TkB edge, coupled through the second inverter, does not lift TkD past VDD or pull it under VSS when a bit changes (row stress_trim_bits_ss_1v32: the DAC's devices at most 1.421 V at ss, 1.32 V, -40 C, signoff run of 2f6c41c) |
 
 ### Calibration switch (ars_caltg)
 
@@ -287,8 +288,8 @@ there.
 | input common mode | | 0.6 V to VDD |
 | input differential judged | decide, powerup benches | +/-5 mV |
 | input source | benches | 1 kOhm and 50 fF on each pin |
-| digital inputs (CAL, T0..T5) | benches | 0 / VDD with 50 ps edges |
-| output load | benches | one sg13g2_buf_1 input on each of OUT, OUTB, VALID |
+| digital inputs (CAL, T0..T5) | benches | 0 / VDD with 50 ps edges; in stress_trim each trim pin from a sg13g2_buf_1 (100 ps edges into it) through 10 fF |
+| output load | benches | one sg13g2_buf_1 input on each of OUT, OUTB, VALID; in stress_trim that buffer drives 10 fF |
 | temperature | | -40 to 105 C |
 
 Corners (`signoff/ars.limits.toml`, the locked copy of the specification's limits):
@@ -305,7 +306,8 @@ ss_cold_1v32 (ss, 1.32 V, -40 C), ff_hot_1v08 (ff, 1.08 V, 105 C), ss_bcs and ff
 against passives), ss_1v0 and ff_1v0.
 
 The benches drive the pins this way: `benches/decide.sp`, `benches/powerup.sp`,
-`benches/stress.sp`.
+`benches/stress.sp`; `benches/stress_trim.sp` drives each trim pin from a sg13g2_buf_1 through
+10 fF, as ars_cal's flops would.
 
 ## Power-up and calibration
 
@@ -480,7 +482,11 @@ schematic. With the drawn latch, tcq read 1.768 / 1.738 ns at ss -40 / 105 C aga
 ## Results
 
 From `.ci/run` of commit 2db7ffb (a fresh clone, empty HOME: `signoff run` on each
-configuration in signoff/; the later commits change records only). Columns: the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`,
+configuration in signoff/). The trim DAC's capacitor pairs and the stress_trim rows came later:
+`signoff run signoff/ars.toml` of 2f6c41c (outside CI) gave the stress_trim rows and read every
+other row of signoff/ars.toml as 2db7ffb's run did, but tcq 1.290 ns at 105 C and decide_isi 2.751 %
+(signoff/ars_core.toml, which has no trim DAC, was not rerun).
+Columns: the limit; the figure with every leaf as schematic (`signoff sim ... --schematic`,
 outside CI, where run);
 extracted, as CI runs the whole macro (booster, shifter pair and preamp extracted, the rest
 schematic); the model's figure where the row has one; the run that printed them.
@@ -519,6 +525,8 @@ schematic); the model's figure where the row has one; the run that printed them.
 | powerup_code (own): powerup.code_steps | at most 1 | - | 17 steps (ss, code 48 against 31): missed; tt, ff 0 | - | CI 2db7ffb |
 | stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | - | 0.255 V (ff -40 C) | - | CI 2db7ffb |
 | stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | - | 0.304 V (ss -40 C) | - | CI 2db7ffb |
+| stress_trim_bits (own): stress_trim.max_terminal_v, each trim bit raised and lowered | at most 1.45 V | - | 1.4272 V (ff -40 C, the latch's keepers) | - | signoff run of 2f6c41c, outside CI |
+| stress_trim_bits_ss_1v32 (own): the same at ss, 1.32 V, -40 C | at most 1.45 V | - | 1.4467 V (the OUT buffer; the DAC's devices at most 1.421 V) | - | signoff run of 2f6c41c, outside CI |
 | model_prbs (own): model.prbs_errors | 0 | - | - | 0 (tt, ss, ff) | CI 2db7ffb |
 | model_yield_worst (own): model.residual_worst_mv | at most 2 mV | - | - | 1.75 mV (ff); 100 % within 2 mV at tt, ss, ff | CI 2db7ffb |
 | booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | - | 1.378 V (tt -40 C) | - | CI 2db7ffb |

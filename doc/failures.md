@@ -379,3 +379,42 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
 - **Full scale +/-40 mV and a 1.6 mV step** (F4, first cut). Cause: the DAC's unit sized for the
   plan's first range. Fix: R1 of the DAC's reference lengthened (6.3 um: +/-21 mV, 0.667 mV a step
   at tt, offset_trim nominal).
+- **A trim bit's complement node rose past the stress limit when the bit fell** (slow, 1.32 V,
+  -40 C, a corner of the stated supply and temperature ranges). When bit k falls, TkB rises fast
+  and couples through the second inverter's gate-drain capacitance into TkD, which carried only one
+  steering gate (1 / 0.13 for bits 0 to 3): TkD rose about 0.16 V over VDD before XMI2Nk pulled it
+  down. stress_trim (the whole macro calibrating, each bit raised and lowered through a
+  sg13g2_buf_1 and 10 fF; ss, 1.32 V, -40 C) on the DAC of 56a1efa: XMI2Nk d-s 1.4775, 1.4753,
+  1.4715, 1.4673 V for bits 0 to 3 (bit 4 under 1.44 V). The stress bench had not seen it: it holds
+  the code at 100000, so no bit ever changes. Fix: a gate-capacitor pair (nMOS and pMOS 1 / 0.5,
+  about 7 fF each) on every TkB and TkD; the slower TkB edge and the larger TkD load keep both
+  nodes near their rails. stress_trim at ss, 1.32 V, -40 C then reads 1.4467 V (126fcf7), the macro's OUT
+  buffer (the DAC's worst device 1.421 V, XMI1Nk g-s: the pin buffer's edge); the other corners
+  and crossings in doc/crossings.md. Tried first on a one-bit slice (a scratch deck, ss, 1.32 V,
+  -40 C; 1.477 V as built): steering gates 4u (1.447 V), capacitors on TkD alone (TkB stays at
+  1.435 V), the first inverter at L 0.26u or 0.5u (TkD lower, but TkB rose to 1.505 and 1.638 V:
+  the weaker inverter holds TkB less against the pin edge), the second inverter at L 0.5u (1.695 V);
+  the pair on both nodes read 1.372 V.
+- **The capacitor pairs first moved every mismatch sample.** ngspice draws each device's mismatch
+  in netlist order, and the core is netlisted after the DAC, so 24 more devices in ars_trimdac gave
+  the core new draws: offset_trim at ss, sample 2, read an untrimmed offset of -5.25 mV against
+  +6.25 mV before, with no change in its circuit (residual_held_mv 7.19 against 11.94 mV, code 24
+  against 39): the offset rows were read on other dice. Fix: mm_ok=0 on the 24 capacitors (a load
+  on a logic node, whose mismatch bears on no figure), so they take no draw and every other device
+  keeps its own (checked on a two-device deck: the second device's current is the same with and
+  without a mm_ok=0 device before it).
+- **Bench: offset_trim's operating point failed at tt, 1.0 V, sample 5** with the capacitor pairs
+  in the DAC: Newton, gmin stepping and source stepping all failed, and the transient stopped at
+  its first point (the run gave no figure, so offset_trimmed_1v0 could not be judged). With the DAC
+  of 56a1efa the same run had failed Newton and gmin stepping too and was saved by source stepping:
+  the whole macro's operating point at 1.0 V is near the edge of what the three methods find.
+  Fix: offset_trim.sp enables ngspice's optran (a 10 ns transient with the sources held) after the
+  three; the sample then reads pass 0 0.1875 mV and code 31, as with the old DAC (a copy of the
+  run's deck, outside signoff), and runs whose operating point converged before do not reach it.
+- **Bench: stress_trim's output load cells and start.** With no load on their own outputs, the
+  stdcell buffers that load OUT, OUTB and VALID read 1.48 V d-s on that bare output at ss, 1.32 V,
+  -40 C (the kit's buf_1, outside the macro); stress_trim gives each 10 fF of wire, as the trim
+  pins' drivers have. The stress bench keeps them bare (its 1.486 V at ss_cold_1v32 in
+  doc/crossings.md). Started from an operating point instead of the supply ramp, the booster's
+  floating well W4 sat 0.77 V under its p+ for tens of ns (rshunt pulls it to 0 V at the operating
+  point): the bench ramps the supplies as the stress bench does.
