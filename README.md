@@ -55,7 +55,7 @@ which has no trim DAC, was not rerun).
 | stress | stress max_terminal_v | - | 1.4455 V (ff -40 C, in the bench's pin-load buffer after OUTB) | - | 1.45 V | met |
 | startup | stress startup_cycles | - | 2 (ss -40 C) | - | 4 | met |
 | noise | noise vn_mv_rms (an estimate from .noise) | - | 0.283 mV (ff) | - | 0.8 mV | met |
-| power | power power_mw (worst of three common modes) | 0.509 mW (c5c3e35) | 0.588 mW (tt) | - | 0.6 mW | met |
+| power | power power_mw (worst of three common modes) | 0.509 mW (c5c3e35) | 0.588 mW (tt) | - | 0.6 mW | met with the schematic latch; missed with the drawn latch, at the 0.6 V common mode (pending latch_layout) |
 | model_agree | model tdec_err_pct (model against the core, 0.1 to 10 mV) | - | core 3.66 % tt, 4.89 % ss, 4.70 % ff | (the row compares the two) | 20 % | met |
 | logic_bench, logic_reset | logic failures (1,745 checks), reset_unknowns | - | 0, 0 | - | 0 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | flow (ars_cal, stock flow, slow and fast, 5 % derate) | - | 0; 0.251 ns; 0.076 ns | - | 0; >= 0; >= 0 | met |

@@ -68,7 +68,7 @@ The clock period is 5 ns with 50 % duty. The sample instant is the CLK fall.
 
 | phase | clock generator | shifters | preamplifier | latch |
 |---|---|---|---|---|
-| CLK rises | PREB off four gates after CLK, PRE five gates after, TRK six gates after; LCLK rises with CLK | precharge and reset off, then the boosted switch on | gates move to VR + a (VIN - VSHIFT) | LCLK high: reset; OA, OB low; VALID low |
+| CLK rises | PREB off four gates after CLK, PRE five gates after, TRK six gates after; LCLK rises with CLK | precharge and reset off, then the boosted switch on | gates move to VR + a (VIN - VSHIFT) | LCLK high: reset; OA, OB low; VALID falls during the reset phase and is low by the CLK fall |
 | CLK high (2.5 ns) | TRKB_BST about 1.35 V below VDD | track: each plate hangs from its input | amplifies the difference | reset; OUT held by the keepers |
 | CLK falls | TRK falls two gates after CLK; the booster releases TRKB_BST to VDD | switch off: G holds the sample | static input | LCLK falls only once TRKB_BST is back high (switch off), then regenerates |
 | CLK low | PRE on once VALID is high and TRKB_BST is high | plate back to VSHIFT, G back to VR | gates at VR | OUT and OUTB follow the decision and hold |
@@ -271,7 +271,7 @@ runs the search again from mid scale.
 | T0 .. T5 | digital inputs | VDD | trim code, T5 the MSB (ars_cal's trim); Tk = 1 steers bit k's current to VOP; each through a sg13g2_buf_1 |
 | OUT | digital output | VDD | 1 when INP > INN at the sample instant (less the trimmed offset); set at the decision, held until the next; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
 | OUTB | digital output | VDD | the complement of OUT; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
-| VALID | digital output | VDD | high from the decision to the next CLK rise, low during the reset; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
+| VALID | digital output | VDD | high from the decision; falls during the reset phase that the next CLK rise starts (at the slow corner most of the way through the 2.5 ns CLK-high phase) and is low by the CLK fall; sg13g2_buf_1 (x1: the x2 kicked the next stdcell past the 1.45 V stress limit) |
 
 OUT at a CLK rise is the decision of the fall before it; `ars_cal` and the benches sample it
 there.
@@ -282,7 +282,7 @@ there.
 |---|---|---|
 | VDD | rows | 1.08 to 1.32 V |
 | VDD | stretch rows (printed, gate nothing) | 1.0 V |
-| VSHIFT | every corner | 0.75 V from a voltage source that both sources and sinks (an ideal source in the benches) |
+| VSHIFT | every corner | 0.75 V, not more: every row is shown at 0.75 V, and a VSHIFT 5 % high was seen to break the stress row at 1.32 V, -40 C; from a voltage source that both sources and sinks (an ideal source in the benches) |
 | IBIAS | into the pin | 5 uA |
 | CLK | benches | 200 MHz, 50 % duty, 50 ps edges into a sg13g2_buf_4 whose output drives the pin |
 | input common mode | | 0.6 V to VDD |
@@ -367,8 +367,9 @@ no safe delay.
 
 ## Temperature and re-trim
 
-**Re-trim at the operating temperature; a code found at one end of -40 to 105 C does not hold
-2 mV at the other.** The row offset_held_temp takes the code found at the corner's temperature and
+**Re-trim at the operating temperature and supply; a code found at one end of -40 to 105 C does
+not hold 2 mV at the other, and a code found at 1.08 V, held while VDD moved to 1.32 V (tt, mid
+common mode), was seen to leave more than 2 mV on a mismatch sample.** The row offset_held_temp takes the code found at the corner's temperature and
 holds it at the other end. It is missed: worst 11.94 mV (ss, 1.08 V, sample 2, trimmed at -40 C
 and held at 105 C) and 6.06 mV at tt (sample 7, 27 C to 105 C), 13 of 20 samples over 2 mV, in the
 CI run of 2db7ffb, while the trim itself left at most 1.56 mV on the same 20 samples. Where the code
@@ -378,7 +379,8 @@ correction at both ends), outside CI.
 
 The project has not measured a temperature change that a held code survives, so none is quoted as
 safe. A lane runs the search (a new start pulse, 13 cycles of idle line) after power-up and again
-after its temperature has moved; how far it may move between searches is not yet known.
+after its temperature or its supply has moved; how far either may move between searches is not yet
+known.
 
 ## What changed from the reference technique
 
@@ -477,7 +479,8 @@ extracted leaf, 1 mV, ss) reads 1363 ps against 1200 ps (schematic 980 ps): OA a
 three recorded layouts). So `signoff/ars.toml` gives the latch no layout key yet: every
 whole-macro row simulates the booster, shifter pair and preamp extracted and the latch as its
 schematic. With the drawn latch, tcq read 1.768 / 1.738 ns at ss -40 / 105 C against 1.5 ns
-(README, outside CI).
+(README, outside CI), and the power row is missed as well, at the 0.6 V common mode: the drawn
+latch's wiring adds to the power drawn from VDD.
 
 ## Results
 
@@ -495,13 +498,13 @@ schematic); the model's figure where the row has one; the run that printed them.
 |---|---|---|---|---|---|
 | decide_tt: decide.wrong_decisions, tt | 0 | - | 0 (tt) | - | CI 2db7ffb |
 | decide: decide.wrong_decisions, every corner | 0 | - | 0 (tt, ss, ff) | 0 of 10,000 (model_prbs) | CI 2db7ffb |
-| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | 1.243 / 1.256 ns (c5c3e35, before this issue's changes) | 1.245 / 1.292 ns (-40 / 105 C; the latch schematic); 1.768 / 1.738 ns with the drawn latch (e22bf2c, outside CI) | - | CI 2db7ffb |
+| tcq: tcq.tcq_ns, ss, -40 and 105 C | at most 1.5 ns | 1.243 / 1.256 ns (c5c3e35, before this issue's changes) | 1.245 / 1.292 ns (-40 / 105 C; the latch schematic); 1.768 / 1.738 ns with the drawn latch (e22bf2c, outside CI), which misses the power row as well, at the 0.6 V common mode | - | CI 2db7ffb |
 | offset_trimmed: offset_trim.residual_mv, tt and ss, 1.08 V, 10 samples | at most 2 mV | - | 1.56 mV (tt sample 7); ss 1.19 mV | 1.75 mV worst of 1,000 draws (ff; model_yield_worst) | CI 2db7ffb |
 | offset_sigma_untrimmed: offset_trim.untrimmed_mv, sigma | reported | - | 5.46 mV tt, 6.15 mV ss | - | CI 2db7ffb |
 | stress: stress.max_terminal_v | at most 1.45 V | - | 1.4455 V (ff -40 C, the bench's pin-load buffer after OUTB) | - | CI 2db7ffb |
 | startup: stress.startup_cycles | at most 4 | - | 2 (ss -40 C) | - | CI 2db7ffb |
 | noise: noise.vn_mv_rms (an estimate from .noise) | at most 0.8 mV | - | 0.283 mV (ff) | - | CI 2db7ffb |
-| power: power.power_mw, tt | at most 0.6 mW | 0.509 mW (c5c3e35) | 0.588 mW (tt) | - | CI 2db7ffb |
+| power: power.power_mw, tt | at most 0.6 mW | 0.509 mW (c5c3e35) | 0.588 mW (tt, the latch's schematic); missed with the drawn latch, at the 0.6 V common mode | - | CI 2db7ffb |
 | model_agree: model.tdec_err_pct | at most 20 % | - | core against model: 3.66 % tt, 4.89 % ss, 4.70 % ff | (compared) | CI 2db7ffb |
 | logic_bench: logic.failures | 0 | - | - | 0 of 1,745 checks | CI 2db7ffb |
 | logic_reset: logic.reset_unknowns | 0 | - | - | 0 (RTL) | CI 2db7ffb |
