@@ -165,9 +165,9 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - shorter benches (fewer passes and cycles, shorter searches), no row or sample dropped
      - .ci/run prints its CPU time
-     - 125.2 core-minutes (CI, 8 cores, 20 minutes), with the model and flow benches added:
-       offset_trim's CI run ends after pass 3, tcq, power and blk_booster at coarser steps,
-       offset_trim and powerup with trapezoidal integration (doc/failures.md, CI time): met
+     - 265.9 core-minutes (CI 44800df, 8 cores, 43 minutes): missed, signoff/pending ci_time;
+       the tree of 2db7ffb read 125.2 on an earlier day, and 56a1efa 262.9 on this machine the
+       same day as 44800df (doc/failures.md, CI time)
    * - run
      - the latch kept its last decision (two equal signs decided 1, 0)
      - high
@@ -203,7 +203,7 @@ corners. doc/failures.md has each failure's cause and the attempts.
      - high
      - a gate-capacitor pair on every TkB and TkD
      - stress_trim (rows stress_trim_bits, _ss_1v32)
-     - 1.4467 V, ss 1.32 V -40 C (signoff run of 2f6c41c)
+     - 1.4467 V, ss 1.32 V -40 C (CI 44800df)
    * - model
      - the model against the core (issue 7)
      - medium

@@ -41,10 +41,9 @@ switch as schematics. "Schematic" is the same bench with every leaf's schematic 
 --schematic`, outside CI, on c5c3e35, before this issue's changes: named where run); "all drawn"
 adds the drawn latch (a copy of e22bf2c with the latch's layout key, outside CI). "Model" is
 ars_model in the same CI run, its parameters from the block benches at each corner. The trim DAC's
-capacitor pairs and the stress_trim rows came after that run: `signoff run signoff/ars.toml` of
-2f6c41c (outside CI) read the stress_trim rows below and every other row of signoff/ars.toml as the
-CI run of 2db7ffb did, but tcq 1.290 ns at 105 C and decide_isi 2.751 % (signoff/ars_core.toml,
-which has no trim DAC, was not rerun).
+capacitor pairs and the stress_trim rows came after that run: `.ci/run` of 44800df (a fresh clone,
+empty HOME) read the stress_trim rows below and every other row as the CI run of 2db7ffb did, but
+tcq 1.290 ns at 105 C and decide_isi 2.751 %.
 
 | row (specification) | bench, figure | schematic | extracted (CI) | model (CI) | limit | status |
 |---|---|---|---|---|---|---|
@@ -65,7 +64,7 @@ which has no trim DAC, was not rerun).
 | offset_held_temp (own, case 1) | offset_trim residual_held_mv | - | 11.94 mV (ss sample 2) | - | 2 mV | missed, pending |
 | powerup_decide / _code (own, F3) | powerup | - | 6 wrong, 17 steps (ss) | - | 0, 1 | missed, pending |
 | stress_pplus_nwell / _nplus_sub (own, F2) | stress | - | 0.255 / 0.304 V | - | 0.3 / 0.4 V | met |
-| stress_trim_bits / _ss_1v32 (own) | stress_trim max_terminal_v (trim bits raised and lowered) | - | 1.4272 V (ff -40 C); 1.4467 V at ss 1.32 V -40 C, the OUT buffer (signoff run of 2f6c41c) | - | 1.45 V | met |
+| stress_trim_bits / _ss_1v32 (own) | stress_trim max_terminal_v (trim bits raised and lowered) | - | 1.4272 V (ff -40 C); 1.4467 V at ss 1.32 V -40 C, the OUT buffer (CI 44800df) | - | 1.45 V | met |
 | booster_swing_peak / _settled (own, R1), and under mismatch | blk_booster | - | 1.378 / 1.357 V; mismatch 1.377 / 1.357 V | - | <= 1.40 / >= 1.30 V | met |
 | model_prbs, model_yield_worst (own) | model prbs_errors, residual_worst_mv | - | - | 0; 1.75 mV (ff) | 0; 2 mV | met |
 | stretch: decide_1v0, stress_1v0, noise_1v0, power_1v0, model_agree_1v0 | | - | 0; 1.380 V; 0.420 mV; 0.438 mW; 12.9 % | | | met |
@@ -79,8 +78,10 @@ whole-macro rows do not take the drawn latch yet. Areas (um2, each leaf's boundi
 of e22bf2c, read with klayout; area gates nothing): ars_booster 7490, ars_shiftpair 3444,
 ars_preamp 3503, ars_latch 3380. The flow's ars_cal: 136 cells, 2072 um2.
 
-CPU time of the CI run: 125.2 core-minutes (2db7ffb, 8 cores, 20 minutes), against 204.0 before
-this issue's second part (31286b1). The crossing corners (outside CI, `make crossings`) are tabled
+CPU time of the CI run: 265.9 core-minutes (44800df, 8 cores, about 43 minutes), over the 150 that
+CI is held to (pending ci_time). The tree of 56a1efa, whose CI read 118.7 core-minutes in an earlier
+session, read 262.9 in a `.ci/run` on the same machine the same day: the machine's CPU time per run
+has about doubled (stress_trim's seven runs take 9.5 minutes of it). The crossing corners (outside CI, `make crossings`) are tabled
 in `doc/crossings.md`; the datasheet is `doc/datasheet.md`; every review case with its fix, test
 and latest figure is in `doc/design_review.rst`, every design failure in `doc/failures.md`. Rows
 not met stand in `signoff/pending` with their best figure and reason.

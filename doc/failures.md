@@ -367,6 +367,15 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   copy of 51be0d7's runs); powerup too (the ramped run at ss: the same code 48 and 6 wrong). decide
   not (isi_pct read 2.713 against 2.747 % at ss with trap). The CI run of 2db7ffb (with these, and
   the x1 pin drivers): 125.2 core-minutes, 20 minutes on 8 cores, nothing else running.
+- **CI at 265.9 core-minutes** (.ci/run of 44800df, 8 cores, about 43 minutes; spec check
+  1944 s, faults 449 s), over the 150. Cause: the machine, not the tree. .ci/run of 56a1efa (the
+  tree before the trim DAC's capacitor pairs and stress_trim, 118.7 core-minutes in an earlier
+  session's CI) read 262.9 core-minutes on the same machine the same day, one run after the other
+  with nothing else of the project's running: every bench's run takes about twice the CPU time it
+  took then (the wall times of the runs summed, against those of f89c5e8 above: offset_trim 112
+  minutes, stress 37, decide 27, model 21, tcq 16). The two runs differ by 3.0 core-minutes, less
+  than stress_trim's own seven runs (9.5 minutes of run time): the measure moves by some minutes
+  from run to run on this machine. Not mended yet: listed as ci_time in signoff/pending.
 
 ## Trim DAC and power-up (F3, F4)
 
