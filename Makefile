@@ -47,10 +47,10 @@ build/model/%.vvp: model/%.sv model/ars_model.sv $(RTL)
 # at every crossing corner of signoff/crossings/ars_crossings.toml; the results are tabled in
 # doc/crossings.md
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs ss_1v0 ff_1v0
-BLOCK_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg stress_trim
+CROSSING_BENCHES := blk_booster blk_clkgen blk_latch blk_shift blk_preamp blk_caltg stress_trim
 .PHONY: crossings
 crossings: all
-	@set -e; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
+	@set -e; for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do \
 	  case $$c in ss*) t=-40;; *) t=105;; esac; \
 	  signoff sim signoff/crossings/ars_crossings.toml $$b --corner $$c -j 1 --samples 0 --at temp=$$t; \
 	  done; done
