@@ -121,7 +121,7 @@ budget of this file is marked where it is passed.
 
 | crossing | max_terminal_v | worst device | pass or miss |
 |---|---|---|---|
-| ss_cold_1v32 | 1.4467 | the macro's OUT buffer (xbo, nMOS d-s), kicked by the load cell's input; the DAC's worst 1.421 (XMI1Nk g-s, the pin buffer's edge) | pass (row); over the 1.42 V budget |
+| ss_cold_1v32 | 1.4467 | the macro's OUT buffer (xbo, nMOS d-s), kicked by the load cell's input; the DAC's worst 1.421 (XMI1Nk g-s, the pin buffer's edge; the DAC's figures in this table read over each run's raw file by a scratch script) | pass (row); over the 1.42 V budget |
 | ff_hot_1v08 | 1.3581 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.135 (XMI1Nk g-s) | pass |
 | ss_bcs | 1.3613 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.197 (XMI1Nk g-s) | pass |
 | ff_wcs | 1.4197 | the clkgen's ML2P and ML1N (d-g, on LCLK); the DAC's worst 1.378 (XMI1Nk g-s) | pass |

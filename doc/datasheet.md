@@ -224,7 +224,7 @@ are made inside.
 | reference diode | pMOS 8 / 0.5 (8) | eight units: Iu = 4 gm_rep dV / 8 |
 | unit sources | 2^k x pMOS 1 / 0.5 | 71 unit gates on PD; L 0.5 keeps PD near 0.3 pF so the bias settles before the search (F3); about 8 % unit matching |
 | steering pairs | pMOS 1 / 0.13 (bits 0 to 3), 2 (bit 4), 4 (bit 5) | minimum L for low charge injection |
-| bit drivers | two inverters a bit (pMOS 1 / 0.13, nMOS 0.5 / 0.13) give TkB and TkD; each of the two nodes carries a gate-capacitor pair, nMOS and pMOS 1 / 0.5 (about 7 fF each; no mismatch draw, mm_ok=0) | minimum logic; the pair slows the TkB edge and loads TkD, so that a TkB edge, coupled through the second inverter, does not lift TkD past VDD or pull it under VSS when a bit changes (row stress_trim_bits_ss_1v32: the DAC's devices at most 1.421 V at ss, 1.32 V, -40 C, CI 44800df) |
+| bit drivers | two inverters a bit (pMOS 1 / 0.13, nMOS 0.5 / 0.13) give TkB and TkD; each of the two nodes carries a gate-capacitor pair, nMOS and pMOS 1 / 0.5 (about 7 fF each; no mismatch draw, mm_ok=0) | minimum logic; the pair slows the TkB edge and loads TkD, so that a TkB edge, coupled through the second inverter, does not lift TkD past VDD or pull it under VSS when a bit changes (stress_trim at ss, 1.32 V, -40 C: the DAC's devices at most 1.421 V, read over the raw file of a signoff sim of 126fcf7 by a scratch script, since stress_scan prints the five worst devices only) |
 
 ### Calibration switch (ars_caltg)
 
@@ -528,7 +528,7 @@ schematic); the model's figure where the row has one; the run that printed them.
 | stress_pplus_nwell (own): stress.pplus_over_nwell_v | at most 0.3 V | - | 0.255 V (ff -40 C) | - | CI 2db7ffb |
 | stress_nplus_sub (own): stress.nplus_below_sub_v | at most 0.4 V | - | 0.304 V (ss -40 C) | - | CI 2db7ffb |
 | stress_trim_bits (own): stress_trim.max_terminal_v, each trim bit raised and lowered | at most 1.45 V | - | 1.4272 V (ff -40 C, the latch's keepers) | - | CI 44800df |
-| stress_trim_bits_ss_1v32 (own): the same at ss, 1.32 V, -40 C | at most 1.45 V | - | 1.4467 V (the OUT buffer; the DAC's devices at most 1.421 V) | - | CI 44800df |
+| stress_trim_bits_ss_1v32 (own): the same at ss, 1.32 V, -40 C | at most 1.45 V | - | 1.4467 V (the OUT buffer; the DAC's devices at most 1.421 V in a signoff sim of 126fcf7) | - | CI 44800df |
 | model_prbs (own): model.prbs_errors | 0 | - | - | 0 (tt, ss, ff) | CI 2db7ffb |
 | model_yield_worst (own): model.residual_worst_mv | at most 2 mV | - | - | 1.75 mV (ff); 100 % within 2 mV at tt, ss, ff | CI 2db7ffb |
 | booster_swing_peak (own): blk_booster.swing_max_v | at most 1.40 V | - | 1.378 V (tt -40 C) | - | CI 2db7ffb |

@@ -398,7 +398,7 @@ Each entry: what failed, its cause, its fix. Figures name the bench and corner t
   the code at 100000, so no bit ever changes. Fix: a gate-capacitor pair (nMOS and pMOS 1 / 0.5,
   about 7 fF each) on every TkB and TkD; the slower TkB edge and the larger TkD load keep both
   nodes near their rails. stress_trim at ss, 1.32 V, -40 C then reads 1.4467 V (126fcf7), the macro's OUT
-  buffer (the DAC's worst device 1.421 V, XMI1Nk g-s: the pin buffer's edge); the other corners
+  buffer (the DAC's worst device 1.421 V, XMI1Nk g-s: the pin buffer's edge, read over the raw file by a scratch script); the other corners
   and crossings in doc/crossings.md. Tried first on a one-bit slice (a scratch deck, ss, 1.32 V,
   -40 C; 1.477 V as built): steering gates 4u (1.447 V), capacitors on TkD alone (TkB stays at
   1.435 V), the first inverter at L 0.26u or 0.5u (TkD lower, but TkB rose to 1.505 and 1.638 V:
